@@ -1,0 +1,110 @@
+<!-- ======================================================================
+     README.md  -  herpipe pipelined ADC lane
+     ====================================================================== -->
+
+# herpipe
+
+herpipe is a 6-bit, 15 MS/s pipelined ADC lane on IHP SG13G2 (sg13_lv devices,
+1.2 V) for the receive-power and eye monitor of an optical-link chip. Four
+1.5-bit MDAC stages and a 2-bit flash convert a 0.8 V pp differential input at
+0.6 V common mode. Stage 1 is SHA-less, with bottom-plate sampling on
+transmission gates and a cap_cmim array. Each MDAC uses a two-stage, fully
+differential OTA with current-buffer compensation and a switched-capacitor
+CMFB. Stages 2 to 4 are one cell at half the capacitance of stage 1.
+
+```
+ vinp,vinn (50 ohm)  +--------+ r1 +-------+ r2 +-------+ r3 +-------+ r4 +-------+
+ ------------------->| stage1 |--->| stage |--->| stage |--->| stage |--->| flash |
+                     +--------+    +-------+    +-------+    +-------+    +-------+
+                        b1hi,lo      b2hi,lo      b3hi,lo      b4hi,lo    fhi,fmid,flo
+ clk (50 ohm)   -> clockgen: p1 p1e p2 p2e and complements, latch1, latch2
+ ibias (50 ohm) -> bias: 10 uA to each OTA, ladder refp..refn -> vcm, taps, vcmi
+```
+
+Each stage computes res = 2 vin - D Vref with D in {-1, 0, +1} from two
+comparators at +Vref/4 and -Vref/4. With x = vin/Vref, the output code is
+
+    code = 30 + 16 D1 + 8 D2 + 4 D3 + 2 D4 + F
+
+where F counts the flash comparators above -Vref/2, 0 and +Vref/2.
+
+## Results
+
+Every figure below comes from a schematic simulation of the first-cut
+transistors, read from the signoff run of `.ci/run` on a fresh clone ("CI
+run"). Nothing is drawn or extracted yet.
+
+| row | limit | figure | bench, corner |
+|---|---|---|---|
+| SNDR, 7.148 MHz at -0.5 dBFS | 33 dB or more | 36.3 dB (SFDR 44.5 dB, ENOB 5.74 bits) | sine, typical (CI run) |
+| power | 6 mW or less | 0.65 mW over the 128 converting periods | sine, typical (CI run) |
+| code error, 64 code centres | 1 LSB or less | 1 LSB (fast_cold), 0 at the other corners | ramp, all four corners (CI run) |
+| stage-1 gain error | 1 % or less | 0.23 % (40 seeds) | mismatch, slow_cold (CI run) |
+| stage-1 residue peak | 0.4 V or less | 0.395 V (40 seeds) | mismatch, slow_cold (CI run) |
+| stage-1 settling to 0.5 % | 30 ns or less | 10.3 ns (typical) | step, all four corners (CI run) |
+| OTA DC gain | 60 dB or more | 68.3 dB | ota, slow_hot (CI run) |
+| start-up common-mode error | 50 mV or less | 39.9 mV (fast_cold) | startup, all four corners (CI run) |
+| stage-1 MDAC loop margin | 55 degrees or more | 59.6 degrees (fast_cold) | loops, all four corners (CI run) |
+| stage-1 CMFB loop margin | 50 degrees or more | 60.0 degrees (fast_cold) | loops, all four corners (CI run) |
+| stages 2 to 4 MDAC loop margin | 55 degrees or more | 56.1 degrees (fast_cold) | loops, all four corners (CI run) |
+| stages 2 to 4 CMFB loop margin | 50 degrees or more | 59.5 degrees (fast_cold) | loops, all four corners (CI run) |
+
+The worst corner is given where a row runs at several. The sine run holds
+ngspice's step to a 32nd of the clock period; before that limit, every sine
+run stopped at a clock edge with "timestep too small" (doc/failures.rst,
+4.2). The planted fault, ota1's Ck at a tenth (tests/faults/), turns
+stage1_loop_pm from met to failed in the CI run, with -4.4 to 5.1 degrees
+over the four corners. The correction logic, the lane model and the drawn
+core are not built yet, and signoff/pending lists them with every row still
+open.
+
+## Commands
+
+    make sine     # converts the 7.148 MHz sine at typical and prints SNDR and power
+    make check    # pytest, then signoff run on every configuration, then signoff/pending
+
+`signoff` is a tool that the project needs, installed apart from it. It runs
+the benches at the corners of the specification and holds every figure to its
+limit. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
+SIGNOFF OPEN means that every failing item stands in signoff/pending, which
+lists each row of the specification that is not yet met or not yet built, with
+its reason. `make check` fails on SIGNOFF FAIL. One bench at one corner runs
+with `make sim BENCH=step CORNER=slow_hot`.
+
+The PDK must be installed under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45.
+CI (`.ci/run`) installs what it needs, builds from source and runs `make check`.
+
+## Blocks and ports
+
+Every block is a hand-written SPICE subcircuit in its own file under spice/.
+The ports are listed below.
+
+| block | kind | ports |
+|---|---|---|
+| herpipe | parent | vinp vinn refp refn ibias clk b1hi b1lo b2hi b2lo b3hi b3lo b4hi b4lo fhi fmid flo vdd vss |
+| stage1, stage | parent | vinp vinn outp outn bhi blo p1 p1b p1e p1eb p2 p2b latch refp refn vcm vcmi thp thn ib vdd vss |
+| flash | parent | inp inn fhi fmid flo latch tap50 vcm tap70 vdd vss |
+| ota1, ota2 | leaf | inp inn outp outn cmc vbc ib vdd vss |
+| cmfb1, cmfb2 | leaf | outp outn cmc vcm vbc p1 p1b p2 p2b vdd vss |
+| switches1, switches2 | leaf | vinp vinn bsp bsn bfp bfn tp tn outp outn refp refn vcm vcmi hq hqb lq lqb p1 p1b p1e p1eb p2 p2b vdd vss |
+| caps1, caps2 | leaf | bsp bsn bfp bfn tp tn vss |
+| comparator | leaf | inp inn thp thn latch q qb vdd vss |
+| clockgen | leaf | clk p1 p1b p1e p1eb p2 p2b p2e p2eb latch1 latch2 vdd vss |
+| bias | leaf | ibias refp refn vcm vcmi tap50 tap55 tap65 tap70 ib1 ib2 ib3 ib4 vdd vss |
+
+The flash takes only the three ladder taps that it compares against. The
+comparator has no hold latch: q and qb are both low while latch is low, and
+exactly one rises once it has decided. This lets the DAC decode in the
+switches tell an undecided comparator from a decided one, so each raw bit is
+valid while its latch clock is high (half a period) rather than a whole period.
+
+## Contents
+
+| folder | contents |
+|---|---|
+| spice/ | one subcircuit per block |
+| benches/ | ngspice testbenches, and the staircases that herpipe/stimuli.py writes for them |
+| herpipe/ | Python measurements: codes from raw bits, SNDR, settling, gain error and residue |
+| tests/ | pytest tests of the measurements, and planted faults in tests/faults/ |
+| signoff/ | the signoff configuration, the locked limits and the pending list |
+| doc/ | design review and design failures |
