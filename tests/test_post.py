@@ -42,10 +42,15 @@ def printed_figures(capsys):
             (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
+def step_figures(folder, capsys, **shape):
+    """Writes a 0.4 V step rising at 100 ns, runs post.step on it, and returns its figures."""
+    step_record(folder, 100e-9, 0.4, **shape)
+    post.step(str(folder))
+    return printed_figures(capsys)
+
+
 def test_step_reads_the_last_amplify_phase(tmp_path, capsys):
-    step_record(tmp_path, 100e-9, 0.4)
-    post.step(str(tmp_path))
-    printed = printed_figures(capsys)
+    printed = step_figures(tmp_path, capsys)
     assert printed["settle_ns"] == pytest.approx(1e9 * TAU * np.log(200), rel=5e-3)
     assert printed["residue_end_v"] == pytest.approx(0.4, abs=1e-6)
     assert printed["residue_start_v"] == pytest.approx(0.0, abs=1e-3)
@@ -54,9 +59,7 @@ def test_step_reads_the_last_amplify_phase(tmp_path, capsys):
 def test_step_band_is_of_the_step_from_reset(tmp_path, capsys):
     # charge sharing carries the residue 70% of the way as p2 rises, so the
     # 0.5% band of the whole step is reached after tau ln 60
-    step_record(tmp_path, 100e-9, 0.4, jump=0.7)
-    post.step(str(tmp_path))
-    printed = printed_figures(capsys)
+    printed = step_figures(tmp_path, capsys, jump=0.7)
     assert printed["settle_ns"] == pytest.approx(1e9 * TAU * np.log(60), rel=5e-3)
     assert printed["residue_reset_v"] == pytest.approx(0.0, abs=1e-6)
     assert printed["residue_start_v"] == pytest.approx(0.28, abs=2e-3)
@@ -65,31 +68,22 @@ def test_step_band_is_of_the_step_from_reset(tmp_path, capsys):
 def test_step_reset_is_read_as_the_reset_opens(tmp_path, capsys):
     # neither the residue before the reset (0.3 V) nor its drift after the
     # reset opens (0.2 V) is the reset value
-    step_record(tmp_path, 100e-9, 0.4, drift=0.2)
-    post.step(str(tmp_path))
-    printed = printed_figures(capsys)
+    printed = step_figures(tmp_path, capsys, drift=0.2)
     assert printed["residue_reset_v"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_step_without_p1e_fails(tmp_path):
+@pytest.mark.parametrize("column, renamed", [("p1e", "p1x"), ("p2", "p1")])
+def test_step_without_a_clock_column_fails(tmp_path, column, renamed):
     step_record(tmp_path, 100e-9, 0.4)
-    text = (tmp_path / "step.txt").read_text().replace("v(p1e)", "v(p1x)")
+    text = (tmp_path / "step.txt").read_text().replace(f"v({column})", f"v({renamed})")
     (tmp_path / "step.txt").write_text(text)
-    with pytest.raises(ValueError, match="p1e"):
+    with pytest.raises(ValueError, match=column):
         post.step(str(tmp_path))
 
 
 def test_step_too_short_fails(tmp_path):
     step_record(tmp_path, 100e-9, 0.4, span=180e-9)
     with pytest.raises(ValueError, match="ends before"):
-        post.step(str(tmp_path))
-
-
-def test_step_without_p2_fails(tmp_path):
-    step_record(tmp_path, 100e-9, 0.4)
-    text = (tmp_path / "step.txt").read_text().replace("v(p2)", "v(p1)")
-    (tmp_path / "step.txt").write_text(text)
-    with pytest.raises(ValueError, match="p2"):
         post.step(str(tmp_path))
 
 
