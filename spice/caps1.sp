@@ -16,12 +16,4 @@ xcf2p tp bfp cap_cmim w=7.02u l=7.02u
 xcf1n tn bfn cap_cmim w=7.02u l=7.02u
 xcf2n tn bfn cap_cmim w=7.02u l=7.02u
 
-* estimated wire loads
-cwbsp bsp vss 3f
-cwbsn bsn vss 3f
-cwbfp bfp vss 3f
-cwbfn bfn vss 3f
-cwtp  tp  vss 2f
-cwtn  tn  vss 2f
-
 .ends caps1

@@ -35,10 +35,15 @@ xfd1n     p1eb       p1eb_a     vss       vss  sg13_lv_nmos w=5u l=0.13u ng=2 ad
 xfd1p     p1eb       p1eb_a     vdd       vdd  sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
 
 * comparator clock, 4/8 um for 7 comparators and 40 fF in 0.22 ns at slow_cold
-xla1n     latch1_a   en1_b      vss       vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xla1p     latch1_a   en1_b      vdd       vdd  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xld1n     latch1     latch1_a   vss       vss  sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xld1p     latch1     latch1_a   vdd       vdd  sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+* It follows p1e falling through three inverters, so each stage's comparators
+* fire only after its top plates have opened and their kickback is not
+* sampled (0.1 ns or more at fast_cold).
+xla1n     latch1_a   p1e        vss       vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xla1p     latch1_a   p1e        vdd       vdd  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xlb1n     latch1_b   latch1_a   vss       vss  sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xlb1p     latch1_b   latch1_a   vdd       vdd  sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xld1n     latch1     latch1_b   vss       vss  sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xld1p     latch1     latch1_b   vdd       vdd  sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 
 * late-phase delay, 0.30 ns at typical
 xdl11n    en1_d1     en1_b      vss       vss  sg13_lv_nmos w=0.5u l=0.25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -64,11 +69,13 @@ xpd1p     p1         p1_a       vdd       vdd  sg13_lv_pmos w=18u l=0.13u ng=4 a
 xqd1n     p1b        late1      vss       vss  sg13_lv_nmos w=9u l=0.13u ng=4 ad=1.71p as=2.385p pd=10.52u ps=15.62u
 xqd1p     p1b        late1      vdd       vdd  sg13_lv_pmos w=18u l=0.13u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
 
-* The 3.5 um gate sets the gap from p1e falling to p2 rising, 1.57 ns at
-* fast_cold and 3.20 ns at slow_hot. It must stay above the comparator's
-* decision and decode time at every corner.
-xof11n    p1_off1    p1         vss       vss  sg13_lv_nmos w=0.5u l=3.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xof11p    p1_off1    p1         vdd       vdd  sg13_lv_pmos w=1u l=3.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The 1.5 um gate and its 30 fF set the gap from p1e falling to p2 rising,
+* 1.79 ns at fast_cold and 3.69 ns at slow_cold, above the comparator's
+* decision and decode time. A 3.5 um gate alone drove only its 2 fF wire, and
+* its gate-drain charge threw p1_off1 0.9 V past each rail at every edge.
+xof11n    p1_off1    p1         vss       vss  sg13_lv_nmos w=0.5u l=1.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xof11c    p1_off1    vss       cap_cmim w=4.5u l=4.5u
+xof11p    p1_off1    p1         vdd       vdd  sg13_lv_pmos w=1u l=1.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xof12n    p1_off2    p1_off1    vss       vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xof12p    p1_off2    p1_off1    vdd       vdd  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xof13n    p1_off     p1_off2    vss       vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -99,10 +106,15 @@ xfd2n     p2eb       p2eb_a     vss       vss  sg13_lv_nmos w=5u l=0.13u ng=2 ad
 xfd2p     p2eb       p2eb_a     vdd       vdd  sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
 
 * comparator clock, 4/8 um for 4 comparators and 40 fF in 0.22 ns at slow_cold
-xla2n     latch2_a   en2_b      vss       vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xla2p     latch2_a   en2_b      vdd       vdd  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xld2n     latch2     latch2_a   vss       vss  sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xld2p     latch2     latch2_a   vdd       vdd  sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+* It follows p2e falling through three inverters, so each stage's comparators
+* fire only after its top plates have opened and their kickback is not
+* sampled (0.1 ns or more at fast_cold).
+xla2n     latch2_a   p2e        vss       vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xla2p     latch2_a   p2e        vdd       vdd  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xlb2n     latch2_b   latch2_a   vss       vss  sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xlb2p     latch2_b   latch2_a   vdd       vdd  sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xld2n     latch2     latch2_b   vss       vss  sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xld2p     latch2     latch2_b   vdd       vdd  sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 
 * late-phase delay, 0.30 ns at typical
 xdl21n    en2_d1     en2_b      vss       vss  sg13_lv_nmos w=0.5u l=0.25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -128,11 +140,13 @@ xpd2p     p2         p2_a       vdd       vdd  sg13_lv_pmos w=18u l=0.13u ng=4 a
 xqd2n     p2b        late2      vss       vss  sg13_lv_nmos w=9u l=0.13u ng=4 ad=1.71p as=2.385p pd=10.52u ps=15.62u
 xqd2p     p2b        late2      vdd       vdd  sg13_lv_pmos w=18u l=0.13u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
 
-* The 3.5 um gate sets the gap from p2e falling to p1 rising, 1.57 ns at
-* fast_cold and 3.20 ns at slow_hot. It must stay above the comparator's
-* decision and decode time at every corner.
-xof21n    p2_off1    p2         vss       vss  sg13_lv_nmos w=0.5u l=3.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xof21p    p2_off1    p2         vdd       vdd  sg13_lv_pmos w=1u l=3.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The 1.5 um gate and its 30 fF set the gap from p2e falling to p1 rising,
+* 1.79 ns at fast_cold and 3.69 ns at slow_cold, above the comparator's
+* decision and decode time. A 3.5 um gate alone drove only its 2 fF wire, and
+* its gate-drain charge threw p2_off1 0.9 V past each rail at every edge.
+xof21n    p2_off1    p2         vss       vss  sg13_lv_nmos w=0.5u l=1.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xof21c    p2_off1    vss       cap_cmim w=4.5u l=4.5u
+xof21p    p2_off1    p2         vdd       vdd  sg13_lv_pmos w=1u l=1.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xof22n    p2_off2    p2_off1    vss       vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xof22p    p2_off2    p2_off1    vdd       vdd  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xof23n    p2_off     p2_off2    vss       vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -150,9 +164,7 @@ cw_p1_a        p1_a       vss  1f
 cw_p1e_b       p1e_b      vss  1f
 cw_p1eb_a      p1eb_a     vss  1f
 cw_latch1_a    latch1_a   vss  1f
-* p1_off1 and p2_off1 swing below ground as the long gate before them
-* switches, with no load but the next gate, and the lane transient then
-* loses its timestep. The wire of each gap stage is kept.
+cw_latch1_b    latch1_b   vss  1f
 cw_p1_off1     p1_off1    vss  2f
 cw_p1_off2     p1_off2    vss  2f
 cw_p1_off      p1_off     vss  2f
@@ -162,6 +174,7 @@ cw_p2_a        p2_a       vss  1f
 cw_p2e_b       p2e_b      vss  1f
 cw_p2eb_a      p2eb_a     vss  1f
 cw_latch2_a    latch2_a   vss  1f
+cw_latch2_b    latch2_b   vss  1f
 cw_p2_off1     p2_off1    vss  2f
 cw_p2_off2     p2_off2    vss  2f
 cw_p2_off      p2_off     vss  2f

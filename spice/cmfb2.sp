@@ -39,10 +39,11 @@ xn3p  bp   p1   outp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1
 xp3p  bp   p1b  outp vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xn3n  bn   p1   outn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xp3n  bn   p1b  outn vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* cmc sits at 0.36 to 0.47 V, so an nMOS alone passes it. A pMOS beside it
+* fed its overlap charge onto cmc as p1b rose, which left 8 to 12 mV of
+* output common-mode error in the amplify phase.
 xn4p  sp   p1   cmc  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xp4p  sp   p1b  cmc  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xn4n  sn   p1   cmc  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xp4n  sn   p1b  cmc  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ----------------------------------------------------------------------------
 * estimated wire loads

@@ -55,7 +55,8 @@ xm8n  outn ib   vdd  vdd sg13_lv_pmos w=24u  l=1u   ng=12 ad=4.56p as=5.16p pd=2
 * ----------------------------------------------------------------------------
 * compensation
 * ----------------------------------------------------------------------------
-* (3) 60 fF: 43 MHz loop crossover at slow_hot, 62 degrees at fast_cold
+* (3) 60 fF: 43 MHz loop crossover at slow_hot, 62 degrees at fast_cold;
+* 1.25 times the CkI expression (47 to 49 fF over the corners)
 xckp  outp ap   cap_cmim w=6.25u l=6.25u
 xckn  outn an   cap_cmim w=6.25u l=6.25u
 
@@ -80,9 +81,22 @@ xm3x  l4s  vn3  vss  vss sg13_lv_nmos w=1.5u l=6u   ng=1  ad=0.51p as=0.51p pd=3
 xml9  vn9  ib   vdd  vdd sg13_lv_pmos w=2u   l=1u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm9d  vn9  vn9  vss  vss sg13_lv_nmos w=0.5u l=5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* vbc: 2.5 uA in twice the width of xmc, the density of its nominal 1.25 uA
-xmlr  vbc  ib   vdd  vdd sg13_lv_pmos w=2u   l=1u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmr   vbc  vbc  vss  vss sg13_lv_nmos w=1u   l=2u   ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* vbc: half-circuit replica as in ota1, at ota2's currents
+xmtr  tr   ib   vdd  vdd sg13_lv_pmos w=2u   l=1u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmkra ar   inp  tr   vdd sg13_lv_pmos w=1u   l=0.5u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmkrb ar   inn  tr   vdd sg13_lv_pmos w=1u   l=0.5u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm3rr ar   vn3  vss  vss sg13_lv_nmos w=4.5u l=6u   ng=3  ad=1.08p as=1.08p pd=7.44u ps=7.44u
+xm9rr br   vn9  ar   vss sg13_lv_nmos w=6u   l=0.5u ng=2  ad=1.14p as=2.04p pd=6.76u ps=13.36u
+xm4rr br   vp4  vdd  vdd sg13_lv_pmos w=3.9u l=4u   ng=1  ad=1.326p as=1.326p pd=8.48u ps=8.48u
+xmcr  br   vpcr vdd  vdd sg13_lv_pmos w=1u   l=1u   ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* output copy at a sixth of the current; xm5r is wide because its drain sits
+* at vbc, not vcm, and at this density br lands where bp is (DC sweep, four corners)
+xm5r  vbc  br   vss  vss sg13_lv_nmos w=1.2u l=1u   ng=1  ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xm8r  vbc  ib   vdd  vdd sg13_lv_pmos w=4u   l=1u   ng=2  ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xmr   vpcr vbc  vss  vss sg13_lv_nmos w=0.5u l=2u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmdr  vpcr vpcr vdd  vdd sg13_lv_pmos w=1u   l=1u   ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Miller capacitor: the replica loop has two high-impedance nodes (br, vbc)
+xcmr  vbc  br   cap_cmim w=8.1u l=8.1u
 
 * ----------------------------------------------------------------------------
 * estimated wire loads
@@ -97,5 +111,7 @@ cwtl  tail vss  2f
 cwvpc vpc  vss  1f
 cwcmc cmc  vss  1f
 cwib  ib   vss  2f
+cwbr  br   vss  1f
+cwvbc vbc  vss  2f
 
 .ends ota2

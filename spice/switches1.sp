@@ -40,8 +40,10 @@ xmwinv  win  p1  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd
 xmcmp   tp   p1e  vcmi vss  sg13_lv_nmos w=3u  l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u   $ 650 ohm, 5 to 8 mV step
 xmcmn   tn   p1e  vcmi vss  sg13_lv_nmos w=3u  l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u   $ as xmcmp
 
-xmshn   outp p1e  outn vss  sg13_lv_nmos w=4u  l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ clears 0.6 pF in a few ns
-xmshp   outp p1eb outn vdd  sg13_lv_pmos w=8u  l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u   $ twice the nMOS, mobility
+* At slow_cold both devices sit near threshold at 0.6 V, and the open-loop
+* amplifier held 0.17 V across a 4 um short; four times the width leaves 0.07 V.
+xmshn   outp p1e  outn vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u   $ 0.07 V left at slow_cold, not 0.17
+xmshp   outp p1eb outn vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=6.68p pd=38.08u ps=42.68u   $ twice the nMOS, mobility
 
 * ----------------------------------------------------------------------------
 * flip-around feedback
@@ -187,48 +189,5 @@ xmdbp1  down_px down_block vdd     vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p 
 xmdbp2  down    down_nand  down_px vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmdan   down_b  down       vss     vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmdap   down_b  down       vdd     vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-
-* ----------------------------------------------------------------------------
-* estimated wire loads
-* ----------------------------------------------------------------------------
-* each switched n-well about 10 fF to the substrate
-cwwip   wip    vss 10f
-cwwin   win    vss 10f
-cwwfp   wfp    vss 10f
-cwwfn   wfn    vss 10f
-cwwvc   wvc    vss 10f
-cwvinp  vinp   vss 5f
-cwvinn  vinn   vss 5f
-cwbsp   bsp    vss 2f
-cwbsn   bsn    vss 2f
-cwbfp   bfp    vss 2f
-cwbfn   bfn    vss 2f
-cwtp    tp     vss 1f
-cwtn    tn     vss 1f
-cwoutp  outp   vss 2f
-cwoutn  outn   vss 2f
-cwrefp  refp   vss 3f
-cwrefn  refn   vss 3f
-cwvcm   vcm    vss 2f
-cwvcmi  vcmi   vss 2f
-cwp1    p1     vss 5f
-cwp1b   p1b    vss 5f
-cwp1e   p1e    vss 3f
-cwp1eb  p1eb   vss 2f
-cwp2    p2     vss 5f
-cwp2b   p2b    vss 3f
-cwhq    hq     vss 2f
-cwhqb   hqb    vss 2f
-cwlq    lq     vss 2f
-cwlqb   lqb    vss 2f
-cwup    up     vss 2f
-cwupb   up_b   vss 2f
-cwmid   mid    vss 2f
-cwmidb  mid_b  vss 2f
-cwdown  down   vss 2f
-cwdownb down_b vss 2f
-cwupk   up_block   vss 1f
-cwmidk  mid_block  vss 1f
-cwdownk down_block vss 1f
 
 .ends switches1
