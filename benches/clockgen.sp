@@ -68,7 +68,7 @@ xc11  inp inn thn thp latch2 q11 qb11 vddc 0 comparator
 
 .control
 save v(vdd) v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb)
-+    v(latch1) v(latch2) i(vdd)
++    v(latch1) v(latch2) v(xdut.p1_off1) v(xdut.p2_off1) i(vdd)
 let tstop = 4.5*period
 tran 20p $&tstop
 
@@ -143,6 +143,22 @@ foreach node p1 p1b p1e p1eb p2 p2b p2e p2eb latch1 latch2
 end
 let edge_worst_ns = edge_worst*1e9
 
+* furthest swing of the gap nodes past the rails
+meas tran off1_low  min v(xdut.p1_off1) from=$&t0
+meas tran off1_high max v(xdut.p1_off1) from=$&t0
+meas tran off2_low  min v(xdut.p2_off1) from=$&t0
+meas tran off2_high max v(xdut.p2_off1) from=$&t0
+let gap_overshoot_v = -off1_low
+if -off2_low > gap_overshoot_v
+  let gap_overshoot_v = -off2_low
+end
+if off1_high - vs > gap_overshoot_v
+  let gap_overshoot_v = off1_high - vs
+end
+if off2_high - vs > gap_overshoot_v
+  let gap_overshoot_v = off2_high - vs
+end
+
 * supply power over two whole cycles
 let t1 = 2*period
 let t2 = 4*period
@@ -167,6 +183,7 @@ echo "latch2_hold_ns = $&latch2_hold_ns"
 echo "latch1_release_ns = $&latch1_release_ns"
 echo "latch2_release_ns = $&latch2_release_ns"
 echo "edge_worst_ns = $&edge_worst_ns"
+echo "gap_overshoot_v = $&gap_overshoot_v"
 echo "power_uw = $&power_uw"
 .endc
 

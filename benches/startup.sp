@@ -3,57 +3,26 @@ herpipe start-up testbench: supply ramp from 0 V with arbitrary initial charge
 * startup.sp  -  output common mode of every stage after power-up
 * ============================================================================
 
-.include spice/herpipe.sp
-
 .param period = {1/15e6}
 .param ramp   = 1u
 .param tcheck = 3u
 
-* ============================================================================
-* bench sources, each behind 50 ohm
-* ============================================================================
-
 * supply ramps from 0 V while the clock, references and bias already run
 vdd   vdd   0     pwl(0 0 {ramp} {vdd})
-vrefp refps 0     0.8
-rrefp refps refp  50
-vrefn refns 0     0.4
-rrefn refns refn  50
-iib   0     ibs   20u
-rib   ibs   ibias 50
 
 * The clock starts a quarter period late, so tcheck (45 periods) falls in
 * the middle of p2 and half a period later in the middle of p1. Each stage
 * is read in its own amplify phase, because the output short of the
 * sampling phase hides a common-mode error.
-vclk  clks  0     pulse(0 {vdd} {period/4} 0.5n 0.5n {period/2 - 0.5n} {period})
-rclk  clks  clk   50
+.param clock_delay = {period/4}
+.include benches/clock.inc
 
 * steady input at +Vref/4
 vinp  inps  0     0.65
-rinp  inps  vinp  50
 vinn  inns  0     0.55
-rinn  inns  vinn  50
 
-* ============================================================================
-* lane and its loads
-* ============================================================================
-
-xadc vinp vinn refp refn ibias clk b1hi b1lo b2hi b2lo b3hi b3lo b4hi b4lo
-+    fhi fmid flo vdd 0 herpipe
-
-* one flip-flop input on each raw bit
-xl01 q01 qn01 0 b1hi vdd vdd 0 sg13g2_dfrbp_1
-xl02 q02 qn02 0 b1lo vdd vdd 0 sg13g2_dfrbp_1
-xl03 q03 qn03 0 b2hi vdd vdd 0 sg13g2_dfrbp_1
-xl04 q04 qn04 0 b2lo vdd vdd 0 sg13g2_dfrbp_1
-xl05 q05 qn05 0 b3hi vdd vdd 0 sg13g2_dfrbp_1
-xl06 q06 qn06 0 b3lo vdd vdd 0 sg13g2_dfrbp_1
-xl07 q07 qn07 0 b4hi vdd vdd 0 sg13g2_dfrbp_1
-xl08 q08 qn08 0 b4lo vdd vdd 0 sg13g2_dfrbp_1
-xl09 q09 qn09 0 fhi  vdd vdd 0 sg13g2_dfrbp_1
-xl10 q10 qn10 0 fmid vdd vdd 0 sg13g2_dfrbp_1
-xl11 q11 qn11 0 flo  vdd vdd 0 sg13g2_dfrbp_1
+.include benches/lane.inc
+.include benches/transient.inc
 
 * ============================================================================
 * initial charge
@@ -79,7 +48,7 @@ xl11 q11 qn11 0 flo  vdd vdd 0 sg13g2_dfrbp_1
 .control
 save v(vdd) v(xadc.vcm) v(xadc.r1p) v(xadc.r1n) v(xadc.r2p) v(xadc.r2n)
 +    v(xadc.r3p) v(xadc.r3n) v(xadc.r4p) v(xadc.r4n)
-tran $&tstep $&tstop uic
+tran $&tstep $&tstop 0 0.1n uic
 
 let cm1 = (v(xadc.r1p) + v(xadc.r1n))/2 - v(xadc.vcm)
 let cm2 = (v(xadc.r2p) + v(xadc.r2n))/2 - v(xadc.vcm)
@@ -109,7 +78,8 @@ echo "stage3_cm_error_mv = $&stage3_cm_error_mv"
 echo "stage4_cm_error_mv = $&stage4_cm_error_mv"
 echo "cm_error_mv = $&cm_error_mv"
 
-* CPU time of this simulator process, user and system
+* CPU time of this simulator process, user and system ($$ is ngspice's own
+* process id), for the run-time table
 shell python3 -c "import os; print(); f = open('/proc/$$/stat').read().split(); print('cpu_s', chr(61), (int(f[13]) + int(f[14]))/os.sysconf('SC_CLK_TCK'))"
 .endc
 

@@ -1,119 +1,51 @@
-* herpipe stage-1 residue step, full-scale input, amplify phase held 110 ns
+* herpipe stage-1 residue step, full-scale input, amplify phase held 115 ns
 * ============================================================================
 * step.sp  -  stage-1 settling from reset to +Vref
 * ============================================================================
 
-.include spice/stage1.sp
-.include spice/stage.sp
-
 .param period = {1/15e6}
-.param hold   = 110n
-.param tstop  = {3.5*period + hold}
+.param hold   = 115n
+.param tstop  = {6.5*period + hold}
 
-* inputs of cycles 1 and 3 (xa) and cycle 2 (xb), as a share of Vref
+* inputs of the last cycle before the hold and of every second one before it
+* (xa), and of the cycles between (xb), as a share of Vref
 .param xa = 1.0
 .param xb = 1.0
 
-* ============================================================================
-* bench sources, each behind 50 ohm
-* ============================================================================
-
 vdd   vdd   0     {vdd}
-vrefp refps 0     0.8
-rrefp refps refp  50
-vrefn refns 0     0.4
-rrefn refns refn  50
-iib   0     ibs   20u
-rib   ibs   ibias 50
 
-* two full periods, then the third amplify phase (clk low) held for 110 ns
-vclk  clks  0     pwl(0 0 {period} 0 {period + 0.5n} {vdd}
-+                     {1.5*period} {vdd} {1.5*period + 0.5n} 0
-+                     {2*period} 0 {2*period + 0.5n} {vdd}
-+                     {2.5*period} {vdd} {2.5*period + 0.5n} 0
-+                     {3*period} 0 {3*period + 0.5n} {vdd}
-+                     {3.5*period} {vdd} {3.5*period + 0.5n} 0)
-rclk  clks  clk   50
+* four lead-in periods settle the common-mode loops, two more give the step
+* its real history, then the sixth amplify phase (clk low) is held for 115 ns
+vclk  clks  0     pwl(0 0
++                     {1*period} 0 {1*period + 0.5n} {vdd} {1.5*period} {vdd} {1.5*period + 0.5n} 0
++                     {2*period} 0 {2*period + 0.5n} {vdd} {2.5*period} {vdd} {2.5*period + 0.5n} 0
++                     {3*period} 0 {3*period + 0.5n} {vdd} {3.5*period} {vdd} {3.5*period + 0.5n} 0
++                     {4*period} 0 {4*period + 0.5n} {vdd} {4.5*period} {vdd} {4.5*period + 0.5n} 0
++                     {5*period} 0 {5*period + 0.5n} {vdd} {5.5*period} {vdd} {5.5*period + 0.5n} 0
++                     {6*period} 0 {6*period + 0.5n} {vdd} {6.5*period} {vdd} {6.5*period + 0.5n} 0)
 
 * each level starts as its p1 begins
-vinp  inps  0     pwl(0 {0.6 + 0.1*xb}
-+                     {period} {0.6 + 0.1*xb} {period + 0.5n} {0.6 + 0.2*xa}
-+                     {2*period} {0.6 + 0.2*xa} {2*period + 0.5n} {0.6 + 0.2*xb}
-+                     {3*period} {0.6 + 0.2*xb} {3*period + 0.5n} {0.6 + 0.2*xa})
-rinp  inps  vinp  50
-vinn  inns  0     pwl(0 {0.6 - 0.1*xb}
-+                     {period} {0.6 - 0.1*xb} {period + 0.5n} {0.6 - 0.2*xa}
-+                     {2*period} {0.6 - 0.2*xa} {2*period + 0.5n} {0.6 - 0.2*xb}
-+                     {3*period} {0.6 - 0.2*xb} {3*period + 0.5n} {0.6 - 0.2*xa})
-rinn  inns  vinn  50
+vinp  inps  0     pwl(0 {0.6 + 0.1*xa}
++                     {1*period} {0.6 + 0.1*xa} {1*period + 0.5n} {0.6 + 0.2*xb}
++                     {2*period} {0.6 + 0.2*xb} {2*period + 0.5n} {0.6 + 0.2*xa}
++                     {3*period} {0.6 + 0.2*xa} {3*period + 0.5n} {0.6 + 0.2*xb}
++                     {4*period} {0.6 + 0.2*xb} {4*period + 0.5n} {0.6 + 0.2*xa}
++                     {5*period} {0.6 + 0.2*xa} {5*period + 0.5n} {0.6 + 0.2*xb}
++                     {6*period} {0.6 + 0.2*xb} {6*period + 0.5n} {0.6 + 0.2*xa})
+vinn  inns  0     pwl(0 {0.6 - 0.1*xa}
++                     {1*period} {0.6 - 0.1*xa} {1*period + 0.5n} {0.6 - 0.2*xb}
++                     {2*period} {0.6 - 0.2*xb} {2*period + 0.5n} {0.6 - 0.2*xa}
++                     {3*period} {0.6 - 0.2*xa} {3*period + 0.5n} {0.6 - 0.2*xb}
++                     {4*period} {0.6 - 0.2*xb} {4*period + 0.5n} {0.6 - 0.2*xa}
++                     {5*period} {0.6 - 0.2*xa} {5*period + 0.5n} {0.6 - 0.2*xb}
++                     {6*period} {0.6 - 0.2*xb} {6*period + 0.5n} {0.6 - 0.2*xa})
 
-* ============================================================================
-* stage 1 with its clocks, bias and stage 2 as load
-* ============================================================================
-
-xclk  clk p1 p1b p1e p1eb p2 p2b p2e p2eb latch1 latch2 vdd 0          clockgen
-xbias ibias refp refn vcm vcmi tap50 tap55 tap65 tap70
-+     ib1 ib2 ib3 ib4 vdd 0                                           bias
+.include benches/stage1_bench.inc
 
 xs1 vinp vinn r1p r1n b1hi b1lo p1 p1b p1e p1eb p2 p2b latch1
 +   refp refn vcm vcmi tap65 tap55 ib1 vdd 0                          stage1
 xs2 r1p  r1n  r2p r2n b2hi b2lo p2 p2b p2e p2eb p1 p1b latch2
 +   refp refn vcm vcmi tap65 tap55 ib2 vdd 0                          stage
-
-* stage 3 sampling, in place of the rest of the lane
-cl_r2p r2p 0 165f
-cl_r2n r2n 0 165f
-
-* ib3 and ib4 end in OTA-like pMOS diodes
-xd3 ib3 ib3 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xd4 ib4 ib4 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-
-* one flip-flop input on each raw bit
-xl01 q01 qn01 0 b1hi vdd vdd 0 sg13g2_dfrbp_1
-xl02 q02 qn02 0 b1lo vdd vdd 0 sg13g2_dfrbp_1
-xl03 q03 qn03 0 b2hi vdd vdd 0 sg13g2_dfrbp_1
-xl04 q04 qn04 0 b2lo vdd vdd 0 sg13g2_dfrbp_1
-
-* estimated wire loads between blocks, as in the lane
-cw_r1p  r1p    0  15f
-cw_r1n  r1n    0  15f
-cw_p1   p1     0  40f
-cw_p1b  p1b    0  40f
-cw_p1e  p1e    0  40f
-cw_p1eb p1eb   0  40f
-cw_p2   p2     0  40f
-cw_p2b  p2b    0  40f
-cw_p2e  p2e    0  40f
-cw_p2eb p2eb   0  40f
-cw_l1   latch1 0  40f
-cw_l2   latch2 0  40f
-cw_vcm  vcm    0  40f
-cw_vcmi vcmi   0  40f
-
-* ============================================================================
-* settled start (no uic): summing nodes, plates and common-mode loops
-* ============================================================================
-* Values from a settled typical run. They also give the floating plates a
-* DC value for the operating point.
-
-.ic v(xs1.tp)=0.30 v(xs1.tn)=0.30 v(xs1.cmc)=0.41
-+   v(xs1.bsp)=0.60 v(xs1.bsn)=0.60 v(xs1.bfp)=0.60 v(xs1.bfn)=0.60
-+   v(xs1.xcmfb.sp)=0.41 v(xs1.xcmfb.sn)=0.41 v(xs1.xcmfb.bp)=0.60 v(xs1.xcmfb.bn)=0.60
-.ic v(xs2.tp)=0.30 v(xs2.tn)=0.30 v(xs2.cmc)=0.41
-+   v(xs2.bsp)=0.60 v(xs2.bsn)=0.60 v(xs2.bfp)=0.60 v(xs2.bfn)=0.60
-+   v(xs2.xcmfb.sp)=0.41 v(xs2.xcmfb.sn)=0.41 v(xs2.xcmfb.bp)=0.60 v(xs2.xcmfb.bn)=0.60
-
-* The clock generator's inverter chains have too much gain for gmin and
-* source stepping at slow_cold, so its nodes start at their levels with clk
-* low (p2 high).
-.nodeset v(xclk.clk_bar)={vdd} v(xclk.clk_buf)=0 v(xclk.en1_b)={vdd} v(xclk.p1e_a)=0 v(xclk.p1e_b)={vdd}
-+        v(xclk.p1eb_a)=0 v(xclk.latch1_a)=0 v(xclk.en1_d1)=0 v(xclk.en1_d2)={vdd} v(xclk.en1_d3)=0
-+        v(xclk.en1_d4)={vdd} v(xclk.late1)=0 v(xclk.p1_a)={vdd} v(xclk.p1_off1)={vdd} v(xclk.p1_off2)=0
-+        v(xclk.p1_off)={vdd} v(xclk.en2_b)=0 v(xclk.p2e_a)={vdd} v(xclk.p2e_b)=0 v(xclk.p2eb_a)={vdd}
-+        v(xclk.latch2_a)={vdd} v(xclk.en2_d1)={vdd} v(xclk.en2_d2)=0 v(xclk.en2_d3)={vdd} v(xclk.en2_d4)=0
-+        v(xclk.late2)={vdd} v(xclk.p2_a)=0 v(xclk.p2_off1)=0 v(xclk.p2_off2)={vdd} v(xclk.p2_off)=0
-+        v(p1)=0 v(p1b)={vdd} v(p1e)=0 v(p1eb)={vdd} v(latch1)={vdd}
-+        v(p2)={vdd} v(p2b)=0 v(p2e)={vdd} v(p2eb)=0 v(latch2)=0
 
 * ============================================================================
 * run: full-scale step, then alternating +/-0.984 Vref
@@ -122,24 +54,28 @@ cw_vcmi vcmi   0  40f
 .csparam period  = {period}
 .csparam vsupply = {vdd}
 
-.tran 0.1n {tstop}
+.include benches/transient.inc
+.tran 0.1n {tstop} 0 0.1n
 
 .control
-save v(p1e) v(p2) v(r1p) v(r1n)
+save v(p1e) v(p2) v(r1p) v(r1n) v(vcm)
 set wr_singlescale
 set wr_vecnames
 
 run
-wrdata step.txt v(p1e) v(p2) v(r1p) v(r1n)
+wrdata step.txt v(p1e) v(p2) v(r1p) v(r1n) v(vcm)
 
 alterparam xa = 0.984
 alterparam xb = -0.984
 reset
 run
-wrdata alternating.txt v(p1e) v(p2) v(r1p) v(r1n)
+wrdata alternating.txt v(p1e) v(p2) v(r1p) v(r1n) v(vcm)
 
 echo "period_s $&period" > record.txt
 echo "vdd $&vsupply" >> record.txt
+* CPU time of this simulator process, user and system ($$ is ngspice's own
+* process id), for the run-time table
+shell python3 -c "import os; print(); f = open('/proc/$$/stat').read().split(); print('cpu_s', chr(61), (int(f[13]) + int(f[14]))/os.sysconf('SC_CLK_TCK'))"
 .endc
 
 .end

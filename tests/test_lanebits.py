@@ -5,13 +5,18 @@
 import numpy as np
 import pytest
 
-from herpipe.lanebits import BITS, lane_codes, max_code_error, read_record, read_waves
+from herpipe.lanebits import (BITS, CAPTURE, SETUP_S, hold_window, lane_codes,
+                              max_code_error, read_record, read_waves)
 
 PERIOD = 1 / 15e6
-FIRST_FALL = 1.5 * PERIOD
 VDD = 1.2
-STEP = PERIOD / 8
+STEP = PERIOD / 256
+# stage 1 samples just after clk falls; a decision appears DECIDE after its
+# stage samples and is held until HOLD after its capture edge
+SAMPLE_LAG = 0.3e-9
+FIRST_FALL = 1.5 * PERIOD + SAMPLE_LAG
 DECIDE = 1.5e-9
+HOLD = 1.5e-9
 
 
 def ideal_decisions(x):
@@ -25,31 +30,35 @@ def ideal_decisions(x):
     return bits
 
 
-def change_delay(name):
-    """When a bit of sample 0 appears, after the sample instant."""
-    stage = {"b1": 0, "b2": 1, "b3": 2, "b4": 3, "f": 4}[name[:2] if name[0] == "b" else "f"]
-    return stage * PERIOD / 2 + DECIDE
+def capture_edge(name, sample):
+    """Capture edge of a bit of the given stage-1 sample: rise 1, fall 1, rise 2, ..."""
+    group = name[:2] if name[0] == "b" else "f"
+    kind, count = CAPTURE[group]
+    first_rise = (sample + 2) * PERIOD
+    return first_rise + (count - 1) * PERIOD + (PERIOD / 2 if kind == "fall" else 0)
 
 
-def write_lane(path, inputs, first_sample, shift=None, swap=None, level=None):
-    """Waves of the raw bits for inputs taken at samples first_sample onwards."""
-    time = np.arange(0, FIRST_FALL + (first_sample + len(inputs) + 4) * PERIOD, STEP)
+def write_lane(path, inputs, first_sample, shift=None, swap=None, level=None, hold=HOLD):
+    """Waves of the clock and raw bits for inputs taken at samples first_sample onwards."""
+    time = np.arange(0, (first_sample + len(inputs) + 6) * PERIOD, STEP)
+    clock = np.where((time % PERIOD) < PERIOD / 2, VDD, 0.0)
     waves = {name: np.zeros(time.size) for name in BITS}
     for offset, x in enumerate(inputs):
         sample = first_sample + offset
         decisions = ideal_decisions(x)
         for name in BITS:
             source = swap.get(name, name) if swap else name
-            delay = change_delay(name) + (shift.get(name, 0) * PERIOD if shift else 0)
-            start = FIRST_FALL + sample * PERIOD + delay
-            held = (time >= start) & (time < start - DECIDE + PERIOD / 2)
+            edge = capture_edge(name, sample) + (shift.get(name, 0) * PERIOD if shift else 0)
+            start = edge - PERIOD / 2 + SAMPLE_LAG + DECIDE
+            held = (time >= start) & (time < edge + hold)
             waves[name][held] = VDD * decisions[source]
     if level:
         name, at = level
-        waves[name][np.argmin(np.abs(time - at))] = 0.5 * VDD
+        waves[name][np.abs(time - at) < 0.5e-9] = 0.5 * VDD
 
-    header = "time " + " ".join(f"v({name})" for name in BITS)
-    np.savetxt(path / "bits.txt", np.column_stack([time] + [waves[n] for n in BITS]),
+    names = ("clk",) + BITS
+    header = "time " + " ".join(f"v({name})" for name in names)
+    np.savetxt(path / "bits.txt", np.column_stack([time, clock] + [waves[n] for n in BITS]),
                header=header, comments=" ")
     (path / "record.txt").write_text(
         f"period_s {PERIOD}\nfirst_fall_s {FIRST_FALL}\nfirst_sample {first_sample}\n"
@@ -86,9 +95,45 @@ def test_swapped_stages_are_seen(tmp_path):
 
 def test_undecided_bit_fails(tmp_path):
     write_lane(tmp_path, CENTRES, first_sample=3,
-               level=("b3lo", FIRST_FALL + 13 * PERIOD + 1.25 * PERIOD))
+               level=("b3lo", capture_edge("b3lo", 13) - SETUP_S))
     with pytest.raises(ValueError, match="undecided"):
         decode(tmp_path)
+
+
+def test_bit_read_before_setup_not_at_the_edge(tmp_path):
+    # a bit that changes between the setup point and the edge is read early
+    write_lane(tmp_path, CENTRES, first_sample=3,
+               level=("b2hi", capture_edge("b2hi", 20) - 0.5 * SETUP_S))
+    assert list(decode(tmp_path)) == list(range(64))
+
+
+def test_bit_gone_before_its_edge_is_seen(tmp_path):
+    # decisions dropped 2 ns before the edge miss the setup point
+    write_lane(tmp_path, CENTRES, first_sample=3, hold=-2e-9)
+    assert max_code_error(decode(tmp_path), np.arange(64)) >= 1
+
+
+def test_missing_clock_fails(tmp_path):
+    write_lane(tmp_path, CENTRES, first_sample=3)
+    lines = (tmp_path / "bits.txt").read_text().splitlines()
+    dropped = [" ".join(line.split()[:1] + line.split()[2:]) for line in lines]
+    (tmp_path / "bits.txt").write_text("\n".join(dropped) + "\n")
+    with pytest.raises(ValueError, match="clk"):
+        decode(tmp_path)
+
+
+def test_hold_window_is_the_hold_after_the_edge(tmp_path):
+    write_lane(tmp_path, CENTRES, first_sample=3)
+    time, waves = read_waves(tmp_path / "bits.txt")
+    window = hold_window(time, waves, read_record(tmp_path / "record.txt"))
+    assert window == pytest.approx(HOLD, abs=STEP)
+
+
+def test_hold_window_halves_with_the_hold(tmp_path):
+    write_lane(tmp_path, CENTRES, first_sample=3, hold=HOLD / 2)
+    time, waves = read_waves(tmp_path / "bits.txt")
+    window = hold_window(time, waves, read_record(tmp_path / "record.txt"))
+    assert window == pytest.approx(HOLD / 2, abs=STEP)
 
 
 def test_missing_bit_fails(tmp_path):
@@ -104,7 +149,7 @@ def test_record_too_short_fails(tmp_path):
     write_lane(tmp_path, CENTRES, first_sample=3)
     record = (tmp_path / "record.txt").read_text()
     (tmp_path / "record.txt").write_text(record.replace("samples 64", "samples 70"))
-    with pytest.raises(ValueError, match="outside"):
+    with pytest.raises(ValueError, match="clk"):
         decode(tmp_path)
 
 

@@ -33,7 +33,8 @@ def step_record(folder, rise, step, span=240e-9, jump=0.0, drift=0.0):
     residue[(time >= opens) & (time < rise)] = drift
     for name in ("step.txt", "alternating.txt"):
         write_table(folder / name, time, {"p1e": p1e, "p2": p2,
-                                          "r1p": 0.6 + residue / 2, "r1n": 0.6 - residue / 2})
+                                          "r1p": 0.6 + residue / 2, "r1n": 0.6 - residue / 2,
+                                          "vcm": np.full(time.size, 0.6)})
     (folder / "record.txt").write_text(f"period_s {PERIOD}\nvdd {VDD}\n")
 
 
@@ -109,7 +110,7 @@ def mismatch_record(folder, gain, first_sample=4, shift=0.0):
         low[held] = VDD * (segment[index] >= 1)
     write_table(folder / "residue.txt", time,
                 {"p2e": p2e, "r1p": 0.6 + residue / 2, "r1n": 0.6 - residue / 2,
-                 "b1hi": high, "b1lo": low})
+                 "vcm": np.full(time.size, 0.6), "b1hi": high, "b1lo": low})
     (folder / "record.txt").write_text(f"period_s {PERIOD}\nfirst_sample {first_sample}\nvdd {VDD}\n")
 
 
@@ -156,9 +157,37 @@ def test_mismatch_without_decisions_fails(tmp_path):
 
 def test_mismatch_impossible_decision_fails(tmp_path):
     mismatch_record(tmp_path, 2.0)
-    time, waves = post.read_table(tmp_path / "residue.txt", ("p2e", "r1p", "r1n", "b1hi", "b1lo"))
+    names = ("p2e", "r1p", "r1n", "vcm", "b1hi", "b1lo")
+    time, waves = post.read_table(tmp_path / "residue.txt", names)
     waves["b1hi"] = np.full(time.size, VDD)
     waves["b1lo"] = np.zeros(time.size)
-    write_table(tmp_path / "residue.txt", time, {name: waves[name] for name in ("p2e", "r1p", "r1n", "b1hi", "b1lo")})
+    write_table(tmp_path / "residue.txt", time, {name: waves[name] for name in names})
     with pytest.raises(ValueError, match="b1hi is set without b1lo"):
         post.mismatch(str(tmp_path))
+
+
+def test_step_gates_the_slower_of_the_two_steps(tmp_path, capsys):
+    # the alternating record settles with twice the time constant
+    step_record(tmp_path, 100e-9, 0.4)
+    time = np.linspace(0, 240e-9, 48001)
+    rise = 100e-9
+    p1e = np.where((time > rise - PERIOD / 2) & (time < rise - 2e-9), VDD, 0.0)
+    p2 = np.where(time > rise, VDD, 0.0)
+    residue = np.where(time < rise, 0.0, 0.4 * (1 - np.exp(-np.maximum(time - rise, 0) / (2 * TAU))))
+    write_table(tmp_path / "alternating.txt", time, {"p1e": p1e, "p2": p2,
+                                                     "r1p": 0.6 + residue / 2, "r1n": 0.6 - residue / 2,
+                                                     "vcm": np.full(time.size, 0.6)})
+    post.step(str(tmp_path))
+    printed = printed_figures(capsys)
+    assert printed["settle_ns"] == pytest.approx(2e9 * TAU * np.log(200), rel=5e-3)
+    assert printed["settle_held_ns"] == pytest.approx(1e9 * TAU * np.log(200), rel=5e-3)
+
+
+def test_step_reads_the_common_mode_error(tmp_path, capsys):
+    step_record(tmp_path, 100e-9, 0.4)
+    for name in ("step.txt", "alternating.txt"):
+        text = (tmp_path / name).read_text().splitlines()
+        rows = [text[0]] + [" ".join(line.split()[:5] + [f"{0.592:.6e}"]) for line in text[1:]]
+        (tmp_path / name).write_text("\n".join(rows) + "\n")
+    post.step(str(tmp_path))
+    assert printed_figures(capsys)["cm_read_mv"] == pytest.approx(8.0, abs=1e-3)
