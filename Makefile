@@ -9,9 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= ota
 CORNER  ?= typical
 
-.PHONY: all venv generated test signoff check sine sim clean
+.PHONY: all venv generated test signoff check sine sim clean crossings kickback loops-full ota-fixture compensation
 
-all: venv generated
+all: venv generated layout
 
 # ============================================================================
 # environment
@@ -34,10 +34,15 @@ build/%_levels.inc: herpipe/stimuli.py herpipe/residue.py
 	@mkdir -p build
 	$(PYTHON) -m herpipe.stimuli $* > $@
 
-generated: $(STAIRCASES:%=build/%_levels.inc)
+build/clock.inc: herpipe/stimuli.py
+	@mkdir -p build
+	$(PYTHON) -m herpipe.stimuli clock > $@
+
+generated: $(STAIRCASES:%=build/%_levels.inc) build/clock.inc
 	@for name in $(STAIRCASES); do \
 		diff -u benches/$${name}_levels.inc build/$${name}_levels.inc || exit 1; \
 	done
+	@diff -u benches/clock.inc build/clock.inc
 
 # ============================================================================
 # tests and sign-off
@@ -56,7 +61,7 @@ signoff: venv
 	cat signoff/pending; \
 	exit $$status
 
-check: test signoff
+check: test rules signoff
 
 # ============================================================================
 # design runs
@@ -71,5 +76,63 @@ sine: venv generated
 sim: venv generated
 	$(RUN) signoff sim signoff/herpipe.toml $(BENCH) --corner $(CORNER)
 
+# one-time checks whose results doc/design_review.rst records
+CROSSINGS       := fast_hot_low slow_cold_bcs fast_cold_wcs
+CROSSING_BENCHES := ota loops_stage1 step comparator clockgen bias switches decision
+
+crossings: venv generated layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		$(RUN) signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner \
+			--out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+		echo "== $$bench $$corner (exit $$?)"; head -1 build/crossings/$$bench.$$corner.log; \
+	done; done
+
+kickback: venv generated layout
+	$(RUN) signoff sim signoff/herpipe.toml kickback --corner fast_cold --out build/kickback.fast_cold
+	$(RUN) signoff sim signoff/herpipe.toml kickback --corner slow_cold --out build/kickback.slow_cold
+
+loops-full: venv generated layout
+	$(RUN) signoff sim signoff/herpipe.toml loops_full --corner fast_cold --out build/loops_full.fast_cold
+	$(RUN) signoff sim signoff/herpipe.toml loops_full --corner slow_cold --out build/loops_full.slow_cold
+
+ota-fixture: venv generated layout
+	$(RUN) signoff sim signoff/herpipe.toml ota_fixture --corner slow_cold --out build/ota_fixture.slow_cold
+
+compensation: venv generated
+	@for corner in typical slow_hot slow_cold fast_cold; do \
+		$(RUN) signoff sim signoff/herpipe.toml compensation --corner $$corner --schematic \
+			--out build/compensation.$$corner | head -1; \
+	done
+
 clean:
 	rm -rf build
+
+# ============================================================================
+# layout
+# ============================================================================
+
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUTS := caps1 switches1 cmfb1 ota1
+
+.PHONY: layout rules snapshots
+
+build/gds/caps1.gds: layout/caps1.py layout/kit.py
+	$(KLAYOUT) -r layout/caps1.py
+
+build/gds/switches1.gds: layout/switches1.py layout/kit.py
+	$(KLAYOUT) -r layout/switches1.py
+
+build/gds/cmfb1.gds: layout/cmfb1.py layout/kit.py
+	$(KLAYOUT) -r layout/cmfb1.py
+
+build/gds/ota1.gds: layout/ota1.py layout/kit.py
+	$(KLAYOUT) -r layout/ota1.py
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+rules: venv layout
+	$(RUN) python3 -m layout.rules build/gds/*.gds
+
+snapshots: layout
+	$(KLAYOUT) -r layout/snapshot.py
