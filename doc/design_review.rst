@@ -12,8 +12,9 @@ herpipe design review of the lane plan
 The plan was reviewed before design work by reviewers who had no part in it
 and who worked concrete cases by hand. Each finding below was fixed in the
 plan. The table below gives the fix, the bench or run that covers it and
-that run's result. Every result is a schematic simulation, and each names
-its bench and corner.
+that run's result. Each result names its bench, corner and run, and
+whether stage 1's core was extracted; every other block is simulated from
+its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -35,11 +36,11 @@ its bench and corner.
      - step bench from two full periods, printing the residue at the reset,
        at the start and at the end of the held amplify phase, and
        settle_alternating_ns for an alternating +/-0.984 Vref input
-     - Met (step bench, CI run). Residue at the reset 0.017 V
-       (fast_cold) to 0.134 V (slow_cold), which the reset leaves as p1e
-       falls; settle_ns 7.8 to 10.3 ns over the four corners;
-       settle_alternating_ns 12.5 to 17.3 ns. The incomplete reset at
-       slow_cold is on the pending list.
+     - Met (step bench, full run of section 3, extracted stage-1 core).
+       Residue at the reset 0.005 V (fast_cold) to 0.070 V (slow_cold),
+       which the reset leaves as p1e falls; settle_ns, now the worse of the
+       held and the alternating step, 14.2 to 20.5 ns over the four
+       corners. The incomplete reset at slow_cold is on the pending list.
    * - R2
      - AC benches float the CMFB control node and the input plates, and a
        lane held wholly in amplify removes stage 2's sampling load from
@@ -51,22 +52,22 @@ its bench and corner.
      - loops bench at slow_cold: stage1_cmc_v, stage1_output_cm_v,
        stage1_pm_deg against stage1_pm_stage2_amplifying_deg, and
        fixture_shift_deg at every corner
-     - At slow_cold, cmc 0.467 V and output common mode 0.609 V;
-       stage1_pm_deg 66.1 with stage 2 sampling against 71.3 with it
-       amplifying. Doubling the fixtures moves no margin by more than
-       0.03 degrees at any corner.
+     - At slow_cold, cmc 0.379 V and output common mode 0.593 V,
+       stage1_pm_deg 64.6 with stage 2 sampling (loops, `signoff sim`,
+       extracted stage-1 core). The comparison with stage 2 amplifying and
+       the doubled fixtures now run only in `make loops-full`, outside CI:
+       not yet run on this revision.
    * - R3
      - A transient that starts with the CMFB unset leaves 84 to 215 mV of
        common-mode error after 8 cycles, past the redundancy.
      - serious
      - Every transient bench but startup sets the CMFB and plate nodes with
-       .ic (no uic) from settled values.
-     - sine bench printing each stage's output common mode over the
-       record's first cycle (stage1_cm_first_v to stage4_cm_first_v)
-     - Each stage's output common mode over the record's first cycle is
-       0.587, 0.588, 0.592 and 0.588 V (stages 1 to 4), 8 to 13 mV under
-       vcm (sine, typical, CI run), and the whole record, first samples
-       included, gives 36.3 dB of SNDR.
+       .ic (no uic) and runs seven lead-in periods before its record (F1).
+     - every lane and stage bench prints each stage's output common-mode
+       error at every instant that the next stage samples it
+     - Largest error 10.8 mV in the sine at typical and 27.0 mV over the 40
+       mismatch seeds at slow_cold (full run of section 3); the sine gives
+       36.3 dB of SNDR.
    * - R4
      - At x = 0.984 the ideal residue is 387.5 mV against the 400 mV limit,
        and OTA offset reaches the residue times 1/beta.
@@ -76,11 +77,11 @@ its bench and corner.
      - mismatch bench at slow_cold: residue_top_v and residue_bottom_v
        (x = +/-0.984) nominal, residue_zero_mv in each of the 40 seeds;
        bias bench for the ladder
-     - Over the first 8 seeds at slow_cold, residue_top_v 0.383 to
-       0.395 V and residue_bottom_v -0.393 to -0.382 V. Over the 40 seeds
-       of the CI run, residue_zero_mv -5.5 to 7.2 mV, residue_peak_v at
-       most 0.3947 V and gain_error_pct at most 0.23; ladder 39.6
-       kohm (typical) and 43.2 kohm (slow_cold) with 1 pF on each tap used.
+     - Over the 40 seeds at slow_cold (full run of section 3, extracted
+       stage-1 core), residue_top_v 0.380 to 0.391 V, residue_bottom_v
+       -0.396 to -0.384 V, residue_zero_mv -5.7 to 4.5 mV, residue_peak_v
+       at most 0.3962 V and gain_error_pct at most 0.71; ladder 39.6 kohm
+       (typical) and 43.2 kohm (slow_cold) with 1 pF on each tap used.
    * - R5
      - The plan's budgets add to 280 to 300 CPU minutes, and the sine run
        sat 58th of 66 at signoff's time-out.
@@ -89,10 +90,9 @@ its bench and corner.
        measured run, lane cost measured per corner.
      - cycles bench (10 clock periods of the lane) timed at each corner,
        and one whole signoff run timed in CI (section 3)
-     - A 10-period lane transient costs 4.7 (typical), 5.4 (slow_hot),
-       5.6 (slow_cold) and 5.0 (fast_cold) CPU minutes. The whole CI run
-       took 85 minutes, the sine 54 of them; each run's start and end are
-       in section 3.
+     - Open. The run times of each bench at each corner are in section
+       4; the signoff runs take more than the 200 CPU minutes asked of
+       them (signoff/pending).
    * - R6
      - A late comparator can drive Cs the wrong way after p2 rises, and an
        undecided latch (q = qb = 1) can connect refp to vcm.
@@ -105,8 +105,10 @@ its bench and corner.
        +/-0.9 Vref and 1 uV over threshold; clockgen bench
      - decode_faults 0 at typical, slow_cold and fast_cold;
        wrong_reference_ns 0 at slow_cold and fast_cold, with the decision
-       0.49 ns (slow_cold) and 1.19 ns (fast_cold) ahead of p2; p1e falling
-       to p2 rising 2.86 ns at slow_cold and 1.57 ns at fast_cold.
+       0.42 ns (slow_cold) and 1.17 ns (fast_cold) ahead of p2 in the
+       decision bench, whose latch rises 1.5 ns before p2; in the clock
+       generator latch1 rises 3.37 ns before p2 at slow_cold, and p1e
+       falls 3.69 ns before p2 rises (clockgen bench, schematic).
    * - R7
      - No single clk edge captures all eleven raw bits, and a hold miss
        takes D2 or D4 a sample early.
@@ -125,9 +127,10 @@ its bench and corner.
      - ota2's second stage carries at least 0.65 of ota1's current.
      - loops bench held in p1 at every corner, later_pm_deg and
        later_cmfb_pm_deg
-     - Met at every corner. later_pm_deg 59.4 (typical), 62.3 (slow_hot),
-       63.6 (slow_cold), 56.1 (fast_cold); later_cmfb_pm_deg 59.5 or more.
-       ota2's second stage runs at 0.75 of ota1's current.
+     - Met at every corner. later_pm_deg 59.9 (typical), 62.7 (slow_hot),
+       63.6 (slow_cold), 56.8 (fast_cold); later_cmfb_pm_deg 58.8 or more
+       (loops, `signoff sim`, extracted stage-1 core). ota2's second stage
+       runs at 0.75 of ota1's current.
    * - R9
      - The bandwidth target was set at slow_cold, but slow_hot is slower,
        and a 45 MHz crossover there falls to 32 to 34 MHz.
@@ -135,10 +138,12 @@ its bench and corner.
      - Loop crossover of 40 MHz or more at slow_hot.
      - loops and step at slow_hot and slow_cold, on the schematic now and
        on the extracted core once drawn
-     - Crossover at slow_hot 45.1 MHz (stage 1) and 42.1 MHz (stages 2 to
-       4); stage1_pm_deg 65.1 (slow_hot) and 66.1 (slow_cold); settle_ns
-       9.3 (slow_hot) and 7.8 (slow_cold) in the CI run. The extracted rerun waits for
-       the drawn core.
+     - On the extracted stage-1 core: crossover at slow_hot 37.7 MHz
+       (stage 1, under the 40 MHz aimed at, signoff/pending) and 41.3 MHz
+       (stages 2 to 4); stage1_pm_deg 63.6 (slow_hot) and 64.6
+       (slow_cold) (loops, `signoff sim`); settle_ns 20.5 (slow_hot) and
+       15.3 (slow_cold) (step, full run of section 3), within the 30 ns
+       of the row.
 
 2 Second review of the plan
 ===========================
@@ -165,20 +170,198 @@ It held, and the fix is in the step bench and its measurement.
        whole step from the reset value (read 0.2 ns before p1e falls), and
        the time runs from p2 rising. herpipe/post.py has tests for a jump
        at p2, a drift after the reset opens and a short record.
-     - Fixed. settle_ns is 7.8 to 10.3 ns at the four corners (step
-       bench, CI run), with the final value 0.401 to 0.402 V read 105 ns
+     - Fixed. The hold is now 115 ns, after four lead-in periods and two
+       that give the step its history (F1), and settle_ns is the worse of
+       the held and the alternating step (F2). In the full run of section
+       3, settle_ns is 14.2 to 20.5 ns over the four corners (extracted
+       stage-1 core), with the final value 0.403 to 0.406 V read 105 ns
        into the held phase.
 
-3 Run times
+3 Review of the first lane
+==========================
+
+A review of the first lane's netlists, benches and records raised the
+cases F1 to F7. Each held on reading. The table gives the fix, and the run
+and result after it. Unless a result says otherwise, it comes from the
+signoff run of signoff/herpipe.toml on 2026-12-26 from 03:19 ("full run"),
+with the gear rule, reltol = 1e-3 and the step held to 0.1 ns, or from
+`signoff sim` runs of single benches of the same revision; stage 1's OTA,
+CMFB, switches and capacitor array are extracted from their drawn layouts
+(capacitance only) in every lane and stage bench, and every other block is
+its schematic. The lane transients have since moved to the trapezoidal
+rule (doc/failures.rst 4.4); section 4 compares the two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 28 33
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - F1
+     - Every corner started from typical's .ic values (cmc at 0.41 V,
+       where fast_cold settles at 0.36 V and slow_cold at 0.47 V), and the
+       step bench read its held phase after three periods. In the ramp at
+       fast_cold, stage 2 started 244 mV under vcm and was still 19 mV
+       under it at the record's first read.
+     - serious
+     - One set of start values for every lane deck (benches/lane.inc,
+       lane_start.inc, lane_run.inc, sources.inc) and every stage deck
+       (stage1_bench.inc); seven lead-in periods before each record, four
+       plus two in the step bench. post.py prints each stage's output
+       common-mode error at every instant that the next stage samples it,
+       held by the project's rows sine_settled_cm, ramp_settled_cm,
+       step_settled_cm and mismatch_settled_cm (35 mV or less, every
+       corner that the bench runs).
+     - Met. Largest output common-mode error of any stage where the next
+       stage samples it: sine 10.8 mV (typical); ramp 9.9 (typical), 13.5
+       (slow_hot), 11.7 (slow_cold); step 18.7 (typical), 5.2 (slow_hot),
+       11.3 (slow_cold), 15.6 (fast_cold); mismatch 27.0 mV over 40
+       seeds (slow_cold). The ramp at fast_cold stopped at 2.169 us in the
+       full run (doc/failures.rst 4.4). At the crossing fast_hot_low the
+       step bench reads 47.8 mV (signoff/pending, crossings below).
+   * - F2
+     - Both held cycles of the step bench used x = +1, and at slow_cold the
+       output short left 0.134 V of a 0.4 V residue, so the gated step
+       started a third of the way to its target; the alternating step was
+       gated by nothing.
+     - serious
+     - settle_ns is the worse of the held and the alternating step, each
+       timed from p2 rising to the 0.5 % band of its own final value. The
+       output short is four times wider (xmshn 16 um, xmshp 32 um).
+     - Met. settle_ns (the worse of the two steps) 16.6 ns (typical),
+       20.5 (slow_hot), 15.3 (slow_cold), 14.2 (fast_cold); the alternating
+       step is the worse at every corner. The short leaves 0.070 V at
+       slow_cold (0.168 V before it was widened, step bench), listed in
+       signoff/pending as not cleared.
+   * - F3
+     - The CMFB's static error (the cmc that the OTA needs less vbc) set
+       the output common mode 21 mV (typical) to 40 mV (fast_cold) off vcm
+       in the startup bench, and the ota bench read gain only at zero
+       differential output, while xm5 has little headroom at the bottom
+       of the residue swing.
+     - serious
+     - vbc comes from a half-circuit replica of ota1 and ota2 whose
+       common-mode input is tied to its own output, with a Miller
+       capacitor on its two high-impedance nodes; the switches onto cmc
+       are nMOS alone (doc/failures.rst 1.5 and 1.6). The ota bench reads
+       DC gain from the slope of a DC sweep at each output 0.2 V either
+       side of its common mode, and gain_db is the least of the three;
+       ota_gain_cold holds it at slow_cold.
+     - vbc within 0.7 mV of the cmc that ota1 needs at typical, slow_hot
+       and fast_cold and 5.8 mV at slow_cold (DC sweep of ota1 alone).
+       Startup common-mode error after 45 periods 9.7 mV (typical), 12.3 (slow_hot), 9.7 (slow_cold) and 6.1 (fast_cold), from 21, 40 and 14 mV before (startup bench). OTA gain, least
+       over the swing: 70.1 dB at slow_hot (72.3 at zero output) and
+       75.2 dB at slow_cold (ota bench, extracted ota1). At the crossing
+       fast_hot_low the replica's vbc is 35 mV under the cmc needed
+       (signoff/pending).
+   * - F4
+     - latch2 was en2_b after two inversions and p2e after three, so each
+       stage's comparators fired about a gate delay before its top plates
+       opened and their kick was sampled. The ramp at fast_cold gave codes
+       1, 8 and 62 for 0, 9 and 63.
+     - serious
+     - Each latch clock follows its early phase falling through three
+       inverters (clockgen). The kickback bench runs stages 1 and 2 on a
+       sine three times, with every comparator, without stage 2's and
+       without stage 1's, and prints the largest change of what each
+       stage samples (make kickback).
+     - latch1 rises 0.32 ns after p1e falls at slow_cold and 0.14 ns at
+       fast_cold, and latch1 still rises 3.37 ns before p2 at slow_cold
+       (clockgen bench); the decision bench at slow_cold, whose latch runs
+       1.5 ns before p2, decides 0.42 ns ahead of it. Removing the
+       comparators moves what stage 1 samples by 0.054 mV and what stage
+       2 samples by 0.082 mV at fast_cold (kickback bench), under the
+       2 mV asked. The fast_cold code errors are put down to the sampled
+       kick: with the later latches the ramp at fast_cold gave no code
+       error in the signoff run of 2026-12-26 from about 01:30 (reltol
+       1e-4, Ck 115 fF), but no run changed the latches alone.
+   * - F5
+     - The raw bits have no hold latch and no clk edge falls mid-window,
+       while herpipe/lanebits.py read them at the middle of their windows.
+     - moderate
+     - The latch1 group (stages 1 and 3, flash) is captured on clk
+       rising and the latch2 group (stages 2 and 4) on clk falling, near
+       the end of each window; lanebits.py reads each bit 1 ns (the
+       flip-flop's setup at the slow library, rounded up) before its
+       capture edge, and prints capture_hold_ns, the least time from a
+       capture edge until a bit of its group changes, held by the
+       project's row capture_hold (0.66 ns or more: the fast library's
+       0.16 ns hold and 0.5 ns of margin).
+     - capture_hold_ns 3.36 ns (typical), 5.35 (slow_hot), 4.92
+       (slow_cold) in the ramp and 2.27 ns at fast_cold in the sine, against
+       0.66 ns; the hold margin at fast_cold is 2.27 - 0.16 = 2.11 ns.
+   * - F6
+     - The fast corners gave about 1.5 dB less SNDR than slow_hot and held
+       the ramp's only code errors and the largest common-mode error.
+     - moderate
+     - After F3 and F4, the sine run once at fast_cold and slow_hot
+       outside CI.
+     - SNDR 36.28 dB (typical), 36.42 dB (fast_cold), 36.55 dB
+       (slow_hot); SFDR 43.7, 46.2 and 45.4 dB (sine bench, `signoff sim`,
+       schematic except stage 1's extracted core).
+   * - F7
+     - ota1's Ck (115 fF) did not follow the CkI expression (45 fF in its
+       own comment).
+     - moderate
+     - herpipe/compensation.py evaluates the expression from the
+       compensation bench's gm1,2, gm5, C1 and Cp of each OTA at each
+       corner (make compensation); ota1.sp and ota2.sp quote its numbers.
+     - CkI is 74 fF (fast_cold) to 82 fF (slow_hot, wcs capacitors) for
+       ota1 and 47 to 49 fF for ota2 (compensation bench, schematic). With
+       Ck at the expression the stage-1 margin is 41 (fast_cold) to 51
+       degrees (slow_cold), and doubling gm5 brings fast_cold only to 47,
+       because xm5's gate adds to C1. Ck stays above the expression: ota1
+       131 fF (raised from 115 fF for the drawn core's 40 fF on ap and an,
+       doc/failures.rst 1.9), ota2 60 fF. Which assumption of the
+       expression the MDAC breaks is not established (signoff/pending).
+
+Crossings
+---------
+
+Each block's shortest bench ran once at three crossings that the
+specification's ranges allow (`make crossings`, signoff/crossings/,
+2026-12-26 from 03:19, stage 1's core extracted): fast_hot_low (ff, 85 C,
+1.08 V, bcs passives), slow_cold_bcs (ss, -20 C, 1.08 V, bcs) and
+fast_cold_wcs (ff, -20 C, 1.32 V, wcs). Results, in that order:
+
+- ota: gain over the swing 70.4, 75.2 and 78.8 dB (60 dB or more).
+- loops_stage1: stage-1 margin 58.3 and 64.2 degrees at fast_hot_low and
+  fast_cold_wcs, CMFB margin 60.9 and 62.1 degrees. At slow_cold_bcs no DC
+  operating point was found (gmin and source stepping failed, and the
+  transient fallback settled with the output common mode at 0.05 V);
+  listed in signoff/pending.
+- step: settle_ns 23.2, 16.5 and 13.7 ns (30 ns or less); output
+  common-mode error where the residue is read 47.8, 9.5 and 20.2 mV. At
+  fast_hot_low this misses the project's step_settled_cm (35 mV): the
+  replica's vbc is 35 mV under the cmc that ota1 needs there (DC sweep of
+  ota1 alone), because xm5r and xm8r sit at vbc (0.26 V) rather than at the
+  output's 0.6 V. Listed in signoff/pending with that figure.
+- comparator: no wrong decision and no unreset output; decision 0.47, 1.06
+  and 0.33 ns; kickback 0.28, 0.33 and 0.67 mV.
+- clockgen: p1e falling to p2 rising 2.82, 3.41 and 1.94 ns; p2 falling
+  to p1 rising 2.48, 2.99 and 1.72 ns; latch1 rising to p2 rising 2.62,
+  3.08 and 1.80 ns; gap overshoot 0.20, 0.16 and 0.21 V.
+- bias: ladder 36.0, 35.4 and 43.2 kohm; bias current error 3.8, 0.5 and
+  8.2 %; headroom of the current outputs 280, 74 and 476 mV.
+- switches: no decode fault; input switch 282, 2189 and 177 ohm, tracking
+  THD -75.1, -52.6 and -83.9 dB.
+- decision: no wrong reference at any of the three, with the decision
+  1.05, 0.42 and 1.17 ns ahead of p2.
+
+4 Run times
 ===========
 
-The figures below are the wall minutes of each single-thread ngspice run in
-the CI run of `.ci/run` on a fresh clone (8 cores, up to eight runs at
-once), from the file times of its run folders: each run starts when its
-deck is written and ends with its last output. Wall minutes are at least
-the CPU minutes of a run. The cycles bench (10 clock periods of the whole
-lane) is not part of the signoff run; its figures are CPU minutes of
-`signoff sim` runs.
+The full run of section 3 (signoff/herpipe.toml, gear rule, reltol 1e-3,
+step held to 0.1 ns) took 366 minutes of CPU (user and system, from
+/usr/bin/time around `signoff run`) and 87 minutes of wall time on 8 cores,
+which up to eleven other single-thread runs shared. The table gives each
+run's minutes by ngspice's own count ("Total analysis time"), which follows
+the wall clock, so with the cores shared it runs above the CPU time: the
+runs add to 650 minutes against the 366 of CPU. Each deck now prints its
+own CPU seconds (cpu_s, from /proc), so later runs give CPU minutes per run.
 
 .. list-table::
    :header-rows: 1
@@ -188,63 +371,81 @@ lane) is not part of the signoff run; its figures are CPU minutes of
      - slow_hot
      - slow_cold
      - fast_cold
-   * - cycles (10 periods)
-     - 4.7
-     - 5.4
-     - 5.6
-     - 5.0
-   * - sine (136.5 periods)
-     - 54.3
+   * - sine (139.5 periods)
+     - 71.7
      - not run
      - not run
      - not run
-   * - ramp (72.5 periods)
-     - 33.0
-     - 27.1
-     - 29.7
-     - 28.9
-   * - mismatch, each of 40 seeds
+   * - ramp (75.5 periods)
+     - 38.6
+     - 37.8
+     - 40.4
+     - 17.0, stopped at 2.169 us
+   * - mismatch, each of 40 seeds (27 periods of stages 1 and 2)
      - not run
      - not run
-     - 4.9 to 5.7
+     - 5.7 to 9.6, 318 in all
      - not run
    * - step
-     - 2.0
+     - 2.5
+     - 2.1
      - 2.3
-     - 2.0
-     - 2.2
-   * - startup
-     - 17.0
-     - 16.1
-     - 16.5
-     - 18.2
-   * - loops
-     - 9.1
-     - 13.3
-     - 8.2
-     - 15.4
-   * - loops with the planted fault
-     - 8.9
-     - 12.5
-     - 8.0
+     - 2.4
+   * - startup (45 periods)
+     - 15.6
+     - 14.6
      - 15.3
+     - 14.9
+   * - loops
+     - 13.5
+     - 10.4
+     - 13.7
+     - 14.8
    * - ota
      - not run
-     - 0.7
-     - not run
+     - 2.4
+     - 1.2
      - not run
 
-Start and end of each run, in minutes after the signoff run's first deck
-(08:05:51): the sine and the four ramps from 0; the 40 mismatch seeds from
-0 to 48.5, in the cores left free; step from 44.1 to 49.6; ota 47.4 to 48.1;
-startup 47.6 to 66.3; loops 48.1 to 69.7. The spec item took 4183 s, and
-the planted fault's four loops runs then took 919 s.
+The drawn blocks' configurations, run one after another on the otherwise
+busy machine: signoff/cmfb1.toml 2.1 CPU minutes (46 s of wall time),
+signoff/caps1.toml with its two faults 4.4 CPU minutes (113 s),
+signoff/ota1.toml about 1.5 CPU minutes; signoff/switches1.toml runs the
+step bench at the four corners, about 10 minutes of CPU.
 
-The whole CI run took 5112 s (85 minutes) on this machine, over the 30
-minutes that the plan aims at. The sine alone is 54 minutes of one core,
-because a lane period costs about 24 seconds of one core with the step held
-to a 32nd of the period, and the sine runs 136.5 periods in one transient.
-The 40 mismatch seeds and the four ramps add about 330 minutes of one core,
-and the planted fault adds 15 minutes of wall time after the spec item. The
-minutes of each long bench in signoff/herpipe.toml are about twice its
-longest run here: sine 110, ramp 80, startup 40, loops 32.
+This is over the 200 CPU minutes that the signoff runs of CI are to take,
+and signoff/pending keeps that open. The 40 mismatch seeds alone take about
+half of it.
+
+Loosened settings
+-----------------
+
+The lane transients went from the gear rule at reltol 1e-4, with no step
+limit (ramp), a 2.1 ns limit (sine) or 0.1 ns (step), to the damped
+trapezoidal rule at reltol 1e-3 with KLU and a 0.1 ns limit. The same
+revision at typical (`signoff sim`, extracted stage-1 core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - gear, reltol 1e-4 (old)
+     - gear, reltol 1e-3, 0.1 ns
+     - trapezoidal (xmu 0.45), reltol 1e-3, 0.1 ns
+   * - step settle_ns
+     - 16.707
+     - 16.642
+     - 16.587
+   * - step residue_end_v
+     - 0.40559
+     - 0.40556
+     - 0.40545
+   * - sine SNDR, dB
+     - not yet run
+     - 36.276
+     - not yet run
+   * - ramp codes
+     - not yet run
+     - 64 codes, no error
+     - not yet run
+

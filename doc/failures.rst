@@ -48,6 +48,85 @@ stage1_loop_pm. Ck went to 115 fF (8.7 um square), which lowers every
 crossover by about 13 %. In a scratch run of the p2 hold at fast_cold the
 margin rose to 59.6 degrees at 73 MHz.
 
+1.5 Static common-mode error of the CMFB
+----------------------------------------
+
+Each stage's output common mode sat 21 mV (typical) and 36 mV (fast_cold)
+under vcm where the next stage samples it, in a 16-period transient of
+stage 1 with stage 2 as load. Two causes added. vbc came from a copy of xmc
+at its nominal 2.5 uA, while the first stage's own currents needed a cmc
+4.6 mV lower (typical) to 12 mV lower (fast_cold) and up to 7.5 mV higher
+(slow_cold), from a DC sweep of ota1 alone. The pMOS half of each switch
+between the sensing capacitor and cmc fed its overlap charge onto cmc as
+p1b rose, which moved the output common mode by a further 8 to 12 mV in the
+amplify phase. vbc now comes from a half-circuit replica whose
+common-mode input is tied to its own output (ota1, ota2), which brings the
+DC part within 2 mV at the four corners, and the switches onto cmc are
+nMOS alone. The same transient then reads -4 mV (typical), -3 mV
+(fast_cold) and -5 to -10 mV (slow_cold).
+
+1.6 Replica loop oscillated
+---------------------------
+
+The first replica had two high-impedance nodes in its loop (br and vbc)
+and no compensation, and vbc swung from rail to rail at about 80 MHz in the
+stage-1 transient, which drove the output common mode 300 mV either way. A
+100 fF Miller capacitor from vbc to br (xcmr) splits the two poles, and the
+loop settles.
+
+1.7 Output reset at slow_cold
+-----------------------------
+
+At slow_cold the output short left 0.17 V of the last residue when p1e fell
+(step bench), because at 0.6 V and a 1.08 V supply both devices of the
+transmission gate sit near threshold while the open-loop amplifier drives
+its outputs apart. The short is now four times wider (xmshn 16 um, xmshp
+32 um), which leaves 0.07 V (step bench, schematic). The settling row now
+takes the worse of the held step and the alternating step, so the step
+that starts from the leftover of the opposite sign is the one gated.
+
+1.8 Ck at the CkI expression
+----------------------------
+
+The procedure's CkI expression, evaluated with ota1's own gm1,2, gm5, C1
+and the MDAC's full output load (compensation bench), gives 74 fF
+(fast_cold) to 82 fF (slow_hot, wcs capacitors), against 115 fF in ota1.
+With Ck at 75 fF the stage-1 loop margin fell to 41 degrees (fast_cold),
+45 (typical), 50 (slow_hot) and 51 (slow_cold), under the 55 degrees of
+stage1_loop_pm. Doubling the output stage (gm5 from 342 to 684 uS at
+fast_cold) raised fast_cold only to 47 degrees, because xm5's gate doubles
+C1 and the expression then gives about the same Ck. The pole of the buffer
+node ap lies at 1.1 to 1.5 GHz, so it is not what the expression misses.
+ota1 kept 115 fF and ota2 keeps 60 fF (1.25 times its expression). Which
+other assumption of the expression the MDAC breaks is not established; it
+stands in signoff/pending.
+
+1.9 Wiring of the drawn OTA on the buffer nodes
+-----------------------------------------------
+
+With ota1, cmfb1, switches1 and caps1 extracted, the stage-1 loop margin at
+fast_cold fell from 59 to 52.9 degrees (loops, CI configuration) and the
+CMFB margin to 53.6. The drawn ota1 puts 40 fF of wiring on each of ap and
+an, where the input pair, the sinks, the cascode source and Ck meet, which
+lowers the pole of the current buffer. Ck went from 115 fF to 131 fF
+(9.3 um square, layout and schematic), which gives 59.1 degrees and a CMFB
+margin of 59.3 at fast_cold (loops_stage1, extracted core) and settling of
+20.5 ns at slow_hot (step bench, extracted core) against 20.9 before.
+
+1.10 Stage-1 residue at 0.400 V in one seed
+------------------------------------------
+
+The 40-seed mismatch run read a stage-1 residue peak of 0.40038 V in
+seed 31, over the 0.4 V row. Most of that seed's excess came from ota1's
+input offset, 1.23 mV sigma with the output common mode held at vcm (30
+seeds, ota1 alone), which the MDAC doubles. The sinks and loads were too
+short to match (xm3 and xm4) and the common-mode devices carried a fifth of
+the variance. The sinks are now 18u/12u, the loads 15.6u/8u, the
+common-mode loads 2u/2u, with the replica and bias legs scaled with them,
+which brings the offset to 0.90 mV sigma and the spread of the stage-1
+residue from 4.0 to 2.7 mV rms (20 seeds of a short stage-1 transient at
+slow_cold, same seeds before and after).
+
 2 Testbenches
 =============
 
@@ -122,6 +201,38 @@ fallback and sits at 0.34 V of output common mode, so its
 stage1_pm_stage2_amplifying there is not used; R2 reads that figure at
 slow_cold.
 
+2.8 Every corner started from typical's values
+----------------------------------------------
+
+The transient benches forced cmc to 0.41 V at t = 0, where fast_cold
+settles at 0.36 V and slow_cold at 0.47 V, and read their first figures
+after three or four periods. In the ramp at fast_cold, stage 2 started
+244 mV under vcm and was still 19 mV under it at the record's first read.
+Every lane and stage bench now starts from one set of values in
+benches/lane_start.inc or benches/stage1_bench.inc, runs seven periods of
+lead-in before its record (the step bench four, then two more), and prints
+each stage's output common-mode error at every instant that a figure is
+read, which a row of the project's own configuration holds at every
+corner.
+
+2.9 Operating points of the held benches
+----------------------------------------
+
+With the replica in each OTA, the DC operating points of the loops and
+loops_stage1 benches failed gmin and source stepping at fast_cold and
+slow_cold and came only from ngspice's transient fallback, and one run
+with the KLU solver (cmfb1 configuration, fast_cold) settled with the
+stage-1 output common mode at 0.37 V. The kit's resistor model ran past its
+vmax in the ladder while gmin stepped from zero. The held benches now give
+starting guesses for the ladder taps, each replica output and each OTA's
+bias legs (levels from a converged run at typical and slow_cold), and every
+operating point at the four corners converges by gmin stepping alone
+(loops and loops_stage1, extracted core). KLU did converge some of them
+without the guesses, but not all, and it made the ota bench's DC sweep
+singular at the held CMFB plates, so the held benches keep the sparse
+solver. At the crossing slow_cold_bcs, loops_stage1 still finds no DC
+solution (signoff/pending).
+
 3 Comparator and DAC decode
 ===========================
 
@@ -134,6 +245,26 @@ only once q and qb differ could never see an undecided comparator. The SR
 latch was removed. q and qb are now inverters after the sense amplifier's
 nodes, both low while latch is low, and each raw bit is read while its latch
 is high.
+
+3.2 Comparator kickback was sampled
+-----------------------------------
+
+latch1 and latch2 were the enable after two inversions while p1e and p2e
+were it after three, so each stage's comparators began to regenerate as
+much as 0.03 ns before its top plates opened (clockgen bench), and their
+kick reached the sampled charge. Each latch clock now follows its early
+phase falling through three inverters, 0.14 ns later at fast_cold and
+0.32 ns at slow_cold. The ramp at fast_cold, which had given codes 1, 8
+and 62 for 0, 9 and 63, now has no code error.
+
+3.3 Gap node driven past the rails
+----------------------------------
+
+The 3.5 um gate that sets the non-overlap gap drove only its 2 fF wire, so
+its gate-drain charge threw p1_off1 and p2_off1 from -0.92 V to +1.97 V at
+every edge (a debug transient of the lane). The gate is now 1.5 um long
+with 30 fF on its output, which keeps the gap (1.79 ns at fast_cold,
+3.69 ns at slow_cold, clockgen bench) and leaves 0.24 V of overshoot.
 
 4 Measurements
 ==============
@@ -192,3 +323,42 @@ of the committed deck repeats 36.324 dB, so the figures do not hang on the
 integration path. This is a fix of the integration path, found by these
 runs; the cause inside ngspice's retries is not established. The gmin and
 rshunt options stay in the sine deck, as in the run that passed.
+
+4.3 Timestep collapse: the cause
+--------------------------------
+
+The kit's PSP transistors and r3_cmc resistors do no limiting of the
+voltage between Newton iterations. When a step spans a switching event
+(a clock edge, a latch deciding), the first iterates can run to kilovolts
+and then to NaN, and from a NaN ngspice halves the step down to its floor
+without ever recovering; "refp" is named only because it is the first
+node of the matrix. A dump of every iterate in four-corner runs of 20
+lane periods showed iterates above 1 kV in each failing case and none above
+19 V in the passing ones. The PULSE source also left the rising edges of
+some periods (3, 11, 14 and 16 in one run) out of the breakpoint table, so
+a step could cross an edge. The clock is now a PWL with the same corners
+(benches/clock.inc, written by herpipe/stimuli.py), and every lane and
+stage transient holds its step to 0.1 ns, with reltol = 1e-3 and KLU
+(benches/transient.inc). In 16 runs of 20 periods (four corners, four
+variants each) this ran 16 of 16 at about 15 s of CPU a period, where the
+old settings (pulse clock, reltol = 1e-4) failed 2 of 16 at 21 s a period.
+The gmin and rshunt options of 4.2 are gone.
+
+
+4.4 Timestep collapse in the ramp at fast_cold
+----------------------------------------------
+
+With the settings of 4.3 and the gear rule, the ramp at fast_cold with
+the extracted core stopped at 2.169 us (32.5 periods, inside the clock
+generator's edges after clk falls) with "timestep too small", and a copy
+cut to 2.4 us stopped at the same instant. Three more copies of the cut
+run each ran through it: the step held to 0.05 ns (1731 s of CPU), reltol
+at 1e-4 (1810 s) and the plain trapezoidal rule (1195 s, against 1217 s for
+the failing gear run). The plain trapezoidal rule then stopped the ramp at
+typical at 0.234 us, where gear runs through; a Newton limit of 5
+iterations a point did not change that, while damping the rule slightly
+(ngspice's xmu at 0.45, where 0.5 is the plain rule) ran past it. Every
+lane and stage transient now uses the damped trapezoidal rule
+(benches/transient.inc). The cause inside ngspice's retries is the one of
+4.3; the choice of rule only moves where an iterate first runs away, so a
+long run can still stop, and each signoff run is read for it.

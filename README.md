@@ -30,38 +30,53 @@ where F counts the flash comparators above -Vref/2, 0 and +Vref/2.
 
 ## Results
 
-Every figure below comes from a schematic simulation of the first-cut
-transistors, read from the signoff run of `.ci/run` on a fresh clone ("CI
-run"). Nothing is drawn or extracted yet.
+Stage 1's OTA, CMFB, switches and capacitor array (ota1, cmfb1, switches1,
+caps1) are drawn (layout/, doc/*_layout.png) and every lane and stage bench
+runs them extracted from their layouts (capacitance only); every other
+block is simulated from its schematic. The figures below come from the
+signoff run of signoff/herpipe.toml on 2026-12-26 from 03:19 ("full run",
+gear rule, reltol 1e-3, step held to 0.1 ns) and, for the loops, from
+`signoff sim` runs of the same revision; the lane transients have since
+moved to the trapezoidal rule (doc/failures.rst 4.4, doc/design_review.rst
+section 4).
 
-| row | limit | figure | bench, corner |
+| row | limit | figure | bench, corner, run |
 |---|---|---|---|
-| SNDR, 7.148 MHz at -0.5 dBFS | 33 dB or more | 36.3 dB (SFDR 44.5 dB, ENOB 5.74 bits) | sine, typical (CI run) |
-| power | 6 mW or less | 0.65 mW over the 128 converting periods | sine, typical (CI run) |
-| code error, 64 code centres | 1 LSB or less | 1 LSB (fast_cold), 0 at the other corners | ramp, all four corners (CI run) |
-| stage-1 gain error | 1 % or less | 0.23 % (40 seeds) | mismatch, slow_cold (CI run) |
-| stage-1 residue peak | 0.4 V or less | 0.395 V (40 seeds) | mismatch, slow_cold (CI run) |
-| stage-1 settling to 0.5 % | 30 ns or less | 10.3 ns (typical) | step, all four corners (CI run) |
-| OTA DC gain | 60 dB or more | 68.3 dB | ota, slow_hot (CI run) |
-| start-up common-mode error | 50 mV or less | 39.9 mV (fast_cold) | startup, all four corners (CI run) |
-| stage-1 MDAC loop margin | 55 degrees or more | 59.6 degrees (fast_cold) | loops, all four corners (CI run) |
-| stage-1 CMFB loop margin | 50 degrees or more | 60.0 degrees (fast_cold) | loops, all four corners (CI run) |
-| stages 2 to 4 MDAC loop margin | 55 degrees or more | 56.1 degrees (fast_cold) | loops, all four corners (CI run) |
-| stages 2 to 4 CMFB loop margin | 50 degrees or more | 59.5 degrees (fast_cold) | loops, all four corners (CI run) |
+| SNDR, 7.148 MHz at -0.5 dBFS | 33 dB or more | 36.3 dB (SFDR 43.7 dB, ENOB 5.73 bits) | sine, typical, full run |
+| power | 6 mW or less | 0.73 mW over the 128 converting periods | sine, typical, full run |
+| code error, 64 code centres | 1 LSB or less | 0 at typical, slow_hot and slow_cold; the fast_cold ramp stopped at 2.17 us | ramp, full run |
+| stage-1 gain error | 1 % or less | 0.71 % (40 seeds) | mismatch, slow_cold, full run |
+| stage-1 residue peak | 0.4 V or less | 0.396 V (40 seeds) | mismatch, slow_cold, full run |
+| stage-1 settling to 0.5 % | 30 ns or less | 20.5 ns (slow_hot) | step, all four corners, full run |
+| OTA DC gain, least over the swing | 60 dB or more | 70.1 dB (75.2 dB at slow_cold) | ota, slow_hot and slow_cold, full run |
+| start-up common-mode error | 50 mV or less | 12.3 mV (slow_hot) | startup, all four corners, full run |
+| stage-1 MDAC loop margin | 55 degrees or more | 59.1 degrees (fast_cold) | loops, all four corners, `signoff sim` |
+| stage-1 CMFB loop margin | 50 degrees or more | 57.6 degrees (fast_cold) | loops, all four corners, `signoff sim` |
+| stages 2 to 4 MDAC loop margin | 55 degrees or more | 56.8 degrees (fast_cold) | loops, all four corners, `signoff sim` |
+| stages 2 to 4 CMFB loop margin | 50 degrees or more | 58.8 degrees (fast_cold) | loops, all four corners, `signoff sim` |
 
-The worst corner is given where a row runs at several. The sine run holds
-ngspice's step to a 32nd of the clock period; before that limit, every sine
-run stopped at a clock edge with "timestep too small" (doc/failures.rst,
-4.2). The planted fault, ota1's Ck at a tenth (tests/faults/), turns
-stage1_loop_pm from met to failed in the CI run, with -4.4 to 5.1 degrees
-over the four corners. The correction logic, the lane model and the drawn
-core are not built yet, and signoff/pending lists them with every row still
-open.
+The worst corner is given where a row runs at several. The project's own
+rows hold each stage's output common-mode error where the next stage
+samples it to 35 mV (largest 27.0 mV, mismatch seed 11), the raw bits'
+hold after their capture edge to 0.66 ns (least 2.27 ns, fast_cold), and
+the OTA gain at slow_cold to 60 dB. The four configurations of the drawn
+blocks (signoff/ota1.toml, cmfb1.toml, switches1.toml, caps1.toml) run DRC,
+LVS and extraction on each layout and one row on that block alone; two
+planted faults, ota1's Ck at a tenth and a TopMetal1 spacing slip in the
+capacitor array (tests/faults/), are run in signoff/caps1.toml. The
+correction logic and the lane model are not built yet, and signoff/pending
+lists them with every row still open.
+
+![stage-1 OTA layout](doc/ota1_layout.png)
 
 ## Commands
 
-    make sine     # converts the 7.148 MHz sine at typical and prints SNDR and power
-    make check    # pytest, then signoff run on every configuration, then signoff/pending
+    make sine       # converts the 7.148 MHz sine at typical and prints SNDR and power
+    make layout     # draws ota1, cmfb1, switches1 and caps1 into build/gds/
+    make check      # pytest, the LU.b and wide-spacing check of each drawn GDS,
+                    # then signoff run on every configuration, then signoff/pending
+    make crossings  # each block's shortest bench at the three crossings (outside CI)
+    make kickback loops-full ota-fixture compensation   # one-time checks (outside CI)
 
 `signoff` is a tool that the project needs, installed apart from it. It runs
 the benches at the corners of the specification and holds every figure to its
@@ -71,7 +86,10 @@ lists each row of the specification that is not yet met or not yet built, with
 its reason. `make check` fails on SIGNOFF FAIL. One bench at one corner runs
 with `make sim BENCH=step CORNER=slow_hot`.
 
-The PDK must be installed under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45.
+The PDK must be installed under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45 and
+KLayout (the layout scripts use the kit's PCell library). In the lane
+benches each raw bit drives an sg13g2_inv_1, a gate load like the
+flip-flop input of the correction logic, which is not built yet.
 CI (`.ci/run`) installs what it needs, builds from source and runs `make check`.
 
 ## Blocks and ports
@@ -103,8 +121,9 @@ valid while its latch clock is high (half a period) rather than a whole period.
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit per block |
-| benches/ | ngspice testbenches, and the staircases that herpipe/stimuli.py writes for them |
+| benches/ | ngspice testbenches, their shared includes, and the staircases and clock that herpipe/stimuli.py writes for them |
 | herpipe/ | Python measurements: codes from raw bits, SNDR, settling, gain error and residue |
 | tests/ | pytest tests of the measurements, and planted faults in tests/faults/ |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
+| layout/ | KLayout scripts that draw ota1, cmfb1, switches1 and caps1, the project's own check of the LU.b and wide-spacing rules, and the snapshot generator |
+| signoff/ | the signoff configurations, the locked limits, the crossings and the pending list |
 | doc/ | design review and design failures |
