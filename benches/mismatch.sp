@@ -30,6 +30,10 @@ xs2 r1p  r1n  r2p r2n b2hi b2lo p2 p2b p2e p2eb p1 p1b latch2
 .csparam vsupply      = {vdd}
 
 .include benches/transient.inc
+* The gear rule here: with the damped trapezoidal rule, seed 16 stopped at
+* 0.768 us with "timestep too small", while with gear all 40 seeds ran
+* (doc/failures.rst, 4.4).
+.option method=gear
 .tran {period/8} {tstop} 0 0.1n
 
 .control
