@@ -93,8 +93,10 @@ kickback: venv generated layout
 	$(RUN) signoff sim signoff/herpipe.toml kickback --corner slow_cold --out build/kickback.slow_cold
 
 loops-full: venv generated layout
-	$(RUN) signoff sim signoff/herpipe.toml loops_full --corner fast_cold --out build/loops_full.fast_cold
-	$(RUN) signoff sim signoff/herpipe.toml loops_full --corner slow_cold --out build/loops_full.slow_cold
+	@status=0; for corner in fast_cold slow_cold; do \
+		$(RUN) signoff sim signoff/herpipe.toml loops_full --corner $$corner \
+			--out build/loops_full.$$corner || status=1; \
+	done; exit $$status
 
 ota-fixture: venv generated layout
 	$(RUN) signoff sim signoff/herpipe.toml ota_fixture --corner slow_cold --out build/ota_fixture.slow_cold

@@ -55,8 +55,15 @@ its schematic.
      - At slow_cold, cmc 0.379 V and output common mode 0.593 V,
        stage1_pm_deg 64.6 with stage 2 sampling (loops, `signoff sim`,
        extracted stage-1 core). The comparison with stage 2 amplifying and
-       the doubled fixtures now run only in `make loops-full`, outside CI:
-       not yet run on this revision.
+       the doubled fixtures now run only in `make loops-full`, outside CI.
+       Doubling the fixtures moves no margin of the two holds by more
+       than 0.04 degrees at fast_cold and 0.03 at slow_cold (extracted
+       core). The hold with stages 1 and 2 both amplifying finds no DC
+       solution at either corner: the transient fallback settles with the
+       output common mode near 0.05 V, so R2's comparison is not available
+       on this revision (signoff/pending). The ota bench's gain at zero
+       output is 76.488 dB at slow_cold and 76.487 dB with its fixtures
+       doubled (make ota-fixture).
    * - R3
      - A transient that starts with the CMFB unset leaves 84 to 215 mV of
        common-mode error after 8 cycles, past the redundancy.
@@ -354,14 +361,12 @@ fast_cold_wcs (ff, -20 C, 1.32 V, wcs). Results, in that order:
 4 Run times
 ===========
 
-The full run of section 3 (signoff/herpipe.toml, gear rule, reltol 1e-3,
-step held to 0.1 ns) took 366 minutes of CPU (user and system, from
-/usr/bin/time around `signoff run`) and 87 minutes of wall time on 8 cores,
-which up to eleven other single-thread runs shared. The table gives each
-run's minutes by ngspice's own count ("Total analysis time"), which follows
-the wall clock, so with the cores shared it runs above the CPU time: the
-runs add to 650 minutes against the 366 of CPU. Each deck now prints its
-own CPU seconds (cpu_s, from /proc), so later runs give CPU minutes per run.
+`.ci/run` on a fresh clone with an empty HOME (2026-12-26 from 06:04, "CI
+run", 8 cores, shared for its first half hour with two single-thread runs
+of the same revision) passed in 58 minutes of wall time and 367 minutes of
+CPU (user and system, from /usr/bin/time around `.ci/run`), the build and
+tests included. Each deck prints its own CPU seconds (cpu_s, read from
+/proc for the simulator process); the table gives them in minutes.
 
 .. list-table::
    :header-rows: 1
@@ -372,58 +377,60 @@ own CPU seconds (cpu_s, from /proc), so later runs give CPU minutes per run.
      - slow_cold
      - fast_cold
    * - sine (139.5 periods)
-     - 71.7
+     - 31.5
      - not run
      - not run
      - not run
    * - ramp (75.5 periods)
-     - 38.6
-     - 37.8
-     - 40.4
-     - 17.0, stopped at 2.169 us
-   * - mismatch, each of 40 seeds (27 periods of stages 1 and 2)
+     - 17.5
+     - 17.2
+     - 17.1
+     - 17.5
+   * - mismatch, each of 40 seeds (27 periods of stages 1 and 2, gear)
      - not run
      - not run
-     - 5.7 to 9.6, 318 in all
+     - 3.7 to 4.6, 159.5 in all
      - not run
    * - step
+     - 2.2
+     - 2.2
      - 2.5
-     - 2.1
-     - 2.3
-     - 2.4
+     - 2.6
    * - startup (45 periods)
-     - 15.6
-     - 14.6
-     - 15.3
-     - 14.9
+     - 12.1
+     - 11.7
+     - 11.8
+     - 12.0
    * - loops
-     - 13.5
-     - 10.4
-     - 13.7
-     - 14.8
+     - 7.7
+     - 5.8
+     - 6.9
+     - 12.4
    * - ota
      - not run
-     - 2.4
-     - 1.2
+     - 1.4
+     - 1.3
      - not run
 
-The drawn blocks' configurations, run one after another on the otherwise
-busy machine: signoff/cmfb1.toml 2.1 CPU minutes (46 s of wall time),
-signoff/caps1.toml with its two faults 4.4 CPU minutes (113 s),
-signoff/ota1.toml about 1.5 CPU minutes; signoff/switches1.toml runs the
-step bench at the four corners, about 10 minutes of CPU.
+signoff/herpipe.toml took 353.0 CPU minutes of these. The drawn blocks'
+configurations took 11.9 in all: ota1 0.7, cmfb1 1.7, caps1 3.2 with its
+two faults, switches1 6.3 (the step bench at four corners). In the CI run
+before it (from 05:04), mismatch seed 16 stopped at 0.768 us with
+"timestep too small" under the damped trapezoidal rule (137.7 CPU minutes
+for the 40 seeds); the mismatch bench now uses the gear rule, under which
+all 40 seeds ran in both the full run of section 3 and this CI run.
 
 This is over the 200 CPU minutes that the signoff runs of CI are to take,
-and signoff/pending keeps that open. The 40 mismatch seeds alone take about
-half of it.
+and over the 40 minutes of wall time on 8 cores; signoff/pending keeps the
+budget open. The 40 mismatch seeds take 45 % of it.
 
 Loosened settings
 -----------------
 
 The lane transients went from the gear rule at reltol 1e-4, with no step
-limit (ramp), a 2.1 ns limit (sine) or 0.1 ns (step), to the damped
-trapezoidal rule at reltol 1e-3 with KLU and a 0.1 ns limit. The same
-revision at typical (`signoff sim`, extracted stage-1 core):
+limit (ramp), a 2.1 ns limit (sine) or 0.1 ns (step), to reltol 1e-3 with
+KLU and a 0.1 ns limit, under the damped trapezoidal rule (gear for the
+mismatch bench). The same revision at typical, stage 1's core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -441,11 +448,22 @@ revision at typical (`signoff sim`, extracted stage-1 core):
      - 0.40556
      - 0.40545
    * - sine SNDR, dB
-     - not yet run
+     - 36.692
      - 36.276
-     - not yet run
-   * - ramp codes
-     - not yet run
-     - 64 codes, no error
-     - not yet run
+     - 36.276
+   * - ramp codes, 64 code centres
+     - no error
+     - no error, the same 64 codes
+     - no error, the same 64 codes
 
+Old setting: `signoff sim` runs outside CI; gear with reltol 1e-3: the full
+run of section 3; trapezoidal: step from `signoff sim`, sine and ramp from
+the CI run. Settling moves by 0.12 ns at most and the ramp's codes are
+equal, but the sine's SNDR moves by 0.42 dB, over the 0.3 dB asked: 5 of
+its 128 codes differ by one LSB between the old setting and the new ones
+(samples 17, 81, 99, 117 and 121), while the two new rules give the same
+128 codes. A third run with the damped trapezoidal rule at reltol 1e-4
+(`signoff sim`, 52 CPU minutes against 32) gave 36.71 dB, one code away
+from the old setting and four from reltol 1e-3, so the looser reltol is
+what moves those codes. All figures are above the 33 dB of the row; the
+shift stands in signoff/pending.

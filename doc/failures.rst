@@ -231,7 +231,8 @@ operating point at the four corners converges by gmin stepping alone
 without the guesses, but not all, and it made the ota bench's DC sweep
 singular at the held CMFB plates, so the held benches keep the sparse
 solver. At the crossing slow_cold_bcs, loops_stage1 still finds no DC
-solution (signoff/pending).
+solution, nor does the hold of `make loops-full` with stages 1 and 2 both
+amplifying at fast_cold and slow_cold (signoff/pending).
 
 3 Comparator and DAC decode
 ===========================
@@ -359,6 +360,9 @@ typical at 0.234 us, where gear runs through; a Newton limit of 5
 iterations a point did not change that, while damping the rule slightly
 (ngspice's xmu at 0.45, where 0.5 is the plain rule) ran past it. Every
 lane and stage transient now uses the damped trapezoidal rule
-(benches/transient.inc). The cause inside ngspice's retries is the one of
-4.3; the choice of rule only moves where an iterate first runs away, so a
-long run can still stop, and each signoff run is read for it.
+(benches/transient.inc). In the next CI run every ramp, the sine, the
+steps and the start-ups ran through, but mismatch seed 16 stopped at
+0.768 us; under gear all 40 seeds had run, so the mismatch bench uses gear.
+The cause inside ngspice's retries is the one of 4.3; the choice of rule
+only moves where an iterate first runs away, so a long run can still
+stop, and each signoff run is read for it.

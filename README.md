@@ -34,38 +34,36 @@ Stage 1's OTA, CMFB, switches and capacitor array (ota1, cmfb1, switches1,
 caps1) are drawn (layout/, doc/*_layout.png) and every lane and stage bench
 runs them extracted from their layouts (capacitance only); every other
 block is simulated from its schematic. The figures below come from the
-signoff run of signoff/herpipe.toml on 2026-12-26 from 03:19 ("full run",
-gear rule, reltol 1e-3, step held to 0.1 ns) and, for the loops, from
-`signoff sim` runs of the same revision; the lane transients have since
-moved to the trapezoidal rule (doc/failures.rst 4.4, doc/design_review.rst
-section 4).
+signoff runs of `.ci/run` on a fresh clone on 2026-12-26 from 06:04 ("CI
+run"); doc/design_review.rst gives the CPU minutes of each bench.
 
 | row | limit | figure | bench, corner, run |
 |---|---|---|---|
-| SNDR, 7.148 MHz at -0.5 dBFS | 33 dB or more | 36.3 dB (SFDR 43.7 dB, ENOB 5.73 bits) | sine, typical, full run |
-| power | 6 mW or less | 0.73 mW over the 128 converting periods | sine, typical, full run |
-| code error, 64 code centres | 1 LSB or less | 0 at typical, slow_hot and slow_cold; the fast_cold ramp stopped at 2.17 us | ramp, full run |
-| stage-1 gain error | 1 % or less | 0.71 % (40 seeds) | mismatch, slow_cold, full run |
-| stage-1 residue peak | 0.4 V or less | 0.396 V (40 seeds) | mismatch, slow_cold, full run |
-| stage-1 settling to 0.5 % | 30 ns or less | 20.5 ns (slow_hot) | step, all four corners, full run |
-| OTA DC gain, least over the swing | 60 dB or more | 70.1 dB (75.2 dB at slow_cold) | ota, slow_hot and slow_cold, full run |
-| start-up common-mode error | 50 mV or less | 12.3 mV (slow_hot) | startup, all four corners, full run |
-| stage-1 MDAC loop margin | 55 degrees or more | 59.1 degrees (fast_cold) | loops, all four corners, `signoff sim` |
-| stage-1 CMFB loop margin | 50 degrees or more | 57.6 degrees (fast_cold) | loops, all four corners, `signoff sim` |
-| stages 2 to 4 MDAC loop margin | 55 degrees or more | 56.8 degrees (fast_cold) | loops, all four corners, `signoff sim` |
-| stages 2 to 4 CMFB loop margin | 50 degrees or more | 58.8 degrees (fast_cold) | loops, all four corners, `signoff sim` |
+| SNDR, 7.148 MHz at -0.5 dBFS | 33 dB or more | 36.3 dB (SFDR 43.7 dB, ENOB 5.73 bits) | sine, typical, CI run |
+| power | 6 mW or less | 0.73 mW over the 128 converting periods | sine, typical, CI run |
+| code error, 64 code centres | 1 LSB or less | 0 at every corner | ramp, all four corners, CI run |
+| stage-1 gain error | 1 % or less | 0.71 % (40 seeds) | mismatch, slow_cold, CI run |
+| stage-1 residue peak | 0.4 V or less | 0.396 V (40 seeds) | mismatch, slow_cold, CI run |
+| stage-1 settling to 0.5 % | 30 ns or less | 20.3 ns (slow_hot) | step, all four corners, CI run |
+| OTA DC gain, least over the swing | 60 dB or more | 70.1 dB (75.2 dB at slow_cold) | ota, slow_hot and slow_cold, CI run |
+| start-up common-mode error | 50 mV or less | 12.2 mV (slow_hot) | startup, all four corners, CI run |
+| stage-1 MDAC loop margin | 55 degrees or more | 59.1 degrees (fast_cold) | loops, all four corners, CI run |
+| stage-1 CMFB loop margin | 50 degrees or more | 57.6 degrees (fast_cold) | loops, all four corners, CI run |
+| stages 2 to 4 MDAC loop margin | 55 degrees or more | 56.8 degrees (fast_cold) | loops, all four corners, CI run |
+| stages 2 to 4 CMFB loop margin | 50 degrees or more | 58.8 degrees (fast_cold) | loops, all four corners, CI run |
 
 The worst corner is given where a row runs at several. The project's own
 rows hold each stage's output common-mode error where the next stage
-samples it to 35 mV (largest 27.0 mV, mismatch seed 11), the raw bits'
-hold after their capture edge to 0.66 ns (least 2.27 ns, fast_cold), and
-the OTA gain at slow_cold to 60 dB. The four configurations of the drawn
-blocks (signoff/ota1.toml, cmfb1.toml, switches1.toml, caps1.toml) run DRC,
-LVS and extraction on each layout and one row on that block alone; two
-planted faults, ota1's Ck at a tenth and a TopMetal1 spacing slip in the
-capacitor array (tests/faults/), are run in signoff/caps1.toml. The
-correction logic and the lane model are not built yet, and signoff/pending
-lists them with every row still open.
+samples it to 35 mV (largest 27.0 mV, mismatch seed 11), the raw
+bits' hold after their capture edge to 0.66 ns (least 2.32 ns, ramp at
+fast_cold, CI run), and the OTA gain at slow_cold to 60 dB. The four
+configurations of the drawn blocks (signoff/ota1.toml, cmfb1.toml,
+switches1.toml, caps1.toml) run DRC, LVS and extraction on each layout and
+one row on that block alone, and pass in the CI run; two planted faults,
+ota1's Ck at a tenth and a TopMetal1 spacing slip in the capacitor array
+(tests/faults/), run in signoff/caps1.toml and are caught. The correction
+logic and the lane model are not built yet, and signoff/pending lists them
+with every row still open.
 
 ![stage-1 OTA layout](doc/ota1_layout.png)
 
