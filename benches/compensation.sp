@@ -94,9 +94,7 @@ foreach stage xs1 xs2
   echo "{$stage}_beta = $&beta"
   echo "{$stage}_ap_pole_mhz = $&ap_pole_mhz"
 end
-* CPU time of this simulator process, user and system ($$ is ngspice's own
-* process id), for the run-time table
-shell python3 -c "import os; print(); f = open('/proc/$$/stat').read().split(); print('cpu_s', chr(61), (int(f[13]) + int(f[14]))/os.sysconf('SC_CLK_TCK'))"
 .endc
+.include benches/cpu.inc
 
 .end

@@ -39,9 +39,7 @@ let t_from = 2*period
 meas tran idd avg i(vdd) from=$&t_from
 let supply_mw = -1e3*vsupply*idd
 echo "supply_mw = $&supply_mw"
-* CPU time of this simulator process, user and system ($$ is ngspice's own
-* process id), for the run-time table
-shell python3 -c "import os; print(); f = open('/proc/$$/stat').read().split(); print('cpu_s', chr(61), (int(f[13]) + int(f[14]))/os.sysconf('SC_CLK_TCK'))"
 .endc
+.include benches/cpu.inc
 
 .end

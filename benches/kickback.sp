@@ -118,9 +118,7 @@ let stage1_kick_mv = 1e3*vecmax(kick1)
 let stage2_kick_mv = 1e3*vecmax(kick2)
 echo "stage1_kick_mv = $&stage1_kick_mv"
 echo "stage2_kick_mv = $&stage2_kick_mv"
-* CPU time of this simulator process, user and system ($$ is ngspice's own
-* process id), for the run-time table
-shell python3 -c "import os; print(); f = open('/proc/$$/stat').read().split(); print('cpu_s', chr(61), (int(f[13]) + int(f[14]))/os.sysconf('SC_CLK_TCK'))"
 .endc
+.include benches/cpu.inc
 
 .end

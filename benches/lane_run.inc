@@ -19,7 +19,5 @@ wrdata bits.txt v(clk) v(b1hi) v(b1lo) v(b2hi) v(b2lo) v(b3hi) v(b3lo) v(b4hi) v
 + v(fhi) v(fmid) v(flo)
 wrdata outputs.txt v(xadc.p1e) v(xadc.p2e) v(xadc.vcm) v(xadc.r1p) v(xadc.r1n)
 + v(xadc.r2p) v(xadc.r2n) v(xadc.r3p) v(xadc.r3n) v(xadc.r4p) v(xadc.r4n)
-* CPU time of this simulator process, user and system ($$ is ngspice's own
-* process id), for the run-time table
-shell python3 -c "import os; print(); f = open('/proc/$$/stat').read().split(); print('cpu_s', chr(61), (int(f[13]) + int(f[14]))/os.sysconf('SC_CLK_TCK'))"
 .endc
+.include benches/cpu.inc

@@ -444,9 +444,7 @@ if full_check = 1
   echo "stage1_pm_stage2_amplifying_deg = $&stage1_pm_stage2_amplifying_deg"
   echo "fixture_shift_deg = $&fixture_shift_deg"
 end
-* CPU time of this simulator process, user and system ($$ is ngspice's own
-* process id), for the run-time table
-shell python3 -c "import os; print(); f = open('/proc/$$/stat').read().split(); print('cpu_s', chr(61), (int(f[13]) + int(f[14]))/os.sysconf('SC_CLK_TCK'))"
 .endc
+.include benches/cpu.inc
 
 .end

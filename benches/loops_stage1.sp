@@ -143,9 +143,7 @@ echo "stage1_crossover_mhz = $&stage1_crossover_mhz"
 echo "stage1_cmfb_pm_deg = $&stage1_cmfb_pm_deg"
 echo "stage1_output_cm_v = $&stage1_output_cm_v"
 echo "stage1_cmc_v = $&stage1_cmc_v"
-* CPU time of this simulator process, user and system ($$ is ngspice's own
-* process id), for the run-time table
-shell python3 -c "import os; print(); f = open('/proc/$$/stat').read().split(); print('cpu_s', chr(61), (int(f[13]) + int(f[14]))/os.sysconf('SC_CLK_TCK'))"
 .endc
+.include benches/cpu.inc
 
 .end

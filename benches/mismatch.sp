@@ -45,9 +45,7 @@ wrdata residue.txt v(p2e) v(r1p) v(r1n) v(vcm) v(b1hi) v(b1lo)
 echo "period_s $&period" > record.txt
 echo "first_sample $&first_sample" >> record.txt
 echo "vdd $&vsupply" >> record.txt
-* CPU time of this simulator process, user and system ($$ is ngspice's own
-* process id), for the run-time table
-shell python3 -c "import os; print(); f = open('/proc/$$/stat').read().split(); print('cpu_s', chr(61), (int(f[13]) + int(f[14]))/os.sysconf('SC_CLK_TCK'))"
 .endc
+.include benches/cpu.inc
 
 .end

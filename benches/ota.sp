@@ -76,9 +76,7 @@ echo "swing_mid_db = $&swing_mid_db"
 echo "swing_high_db = $&swing_high_db"
 echo "gain_db = $&gain_db"
 
-* CPU time of this simulator process, user and system ($$ is ngspice's own
-* process id), for the run-time table
-shell python3 -c "import os; print(); f = open('/proc/$$/stat').read().split(); print('cpu_s', chr(61), (int(f[13]) + int(f[14]))/os.sysconf('SC_CLK_TCK'))"
 .endc
+.include benches/cpu.inc
 
 .end

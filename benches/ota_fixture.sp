@@ -55,9 +55,7 @@ let ugf_mhz = ugf/1e6
 echo "zero_gain_2g_db = $&zero_gain_2g_db"
 echo "ugf_mhz = $&ugf_mhz"
 
-* CPU time of this simulator process, user and system ($$ is ngspice's own
-* process id), for the run-time table
-shell python3 -c "import os; print(); f = open('/proc/$$/stat').read().split(); print('cpu_s', chr(61), (int(f[13]) + int(f[14]))/os.sysconf('SC_CLK_TCK'))"
 .endc
+.include benches/cpu.inc
 
 .end

@@ -78,9 +78,7 @@ echo "stage3_cm_error_mv = $&stage3_cm_error_mv"
 echo "stage4_cm_error_mv = $&stage4_cm_error_mv"
 echo "cm_error_mv = $&cm_error_mv"
 
-* CPU time of this simulator process, user and system ($$ is ngspice's own
-* process id), for the run-time table
-shell python3 -c "import os; print(); f = open('/proc/$$/stat').read().split(); print('cpu_s', chr(61), (int(f[13]) + int(f[14]))/os.sysconf('SC_CLK_TCK'))"
 .endc
+.include benches/cpu.inc
 
 .end
