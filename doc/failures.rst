@@ -127,6 +127,18 @@ which brings the offset to 0.90 mV sigma and the spread of the stage-1
 residue from 4.0 to 2.7 mV rms (20 seeds of a short stage-1 transient at
 slow_cold, same seeds before and after).
 
+1.11 Replica vbc low at fast and hot with a low supply
+-----------------------------------------------------
+
+At the crossing fast_hot_low (ff, 85 C, 1.08 V) the step bench read a
+stage-1 output common-mode error of 47.8 mV where the residue is read, over
+the 35 mV of step_settled_cm (make crossings). A DC sweep of ota1 alone
+there puts vbc 35 mV under the cmc that the amplifier needs: the replica's
+xm5r and xm8r sit at vbc (0.26 V) instead of at the output's 0.6 V, so
+their drain voltages, and with them their currents, differ from xm5's and
+xm8's most where vbc is lowest. Not yet fixed; a replica whose output is
+held at vcm would remove the difference. It stands in signoff/pending.
+
 2 Testbenches
 =============
 
