@@ -131,7 +131,17 @@ build/gds/cmfb1.gds: layout/cmfb1.py layout/kit.py
 build/gds/ota1.gds: layout/ota1.py layout/kit.py
 	$(KLAYOUT) -r layout/ota1.py
 
-layout: $(LAYOUTS:%=build/gds/%.gds)
+# ota1 and switches1 simulate from Magic's extraction with their parallel
+# fingers merged (herpipe/merge.py); signoff compares that netlist with the
+# schematic and with Magic's capacitance on every run
+MERGED := ota1 switches1
+
+build/merged/%.spice: build/gds/%.gds herpipe/merge.py
+	@mkdir -p build/merged
+	signoff extract layout/extract.toml $*
+	$(PYTHON) -m herpipe.merge build/extracted/$*.spice $@
+
+layout: $(LAYOUTS:%=build/gds/%.gds) $(MERGED:%=build/merged/%.spice)
 
 rules: venv layout
 	$(RUN) python3 -m layout.rules build/gds/*.gds

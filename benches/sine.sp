@@ -31,6 +31,9 @@ vinn  inns  0     sin(0.6 {-amplitude} {fin})
 .csparam vsupply      = {vdd}
 
 .include benches/transient.inc
+* reltol 1e-4 here: at 1e-3 four of the 128 codes moved by one LSB and the
+* SNDR by 0.43 dB against this setting (doc/design_review.rst, section 4)
+.option reltol=1e-4
 .tran {period/8} {tstop} 0 0.1n
 
 .control

@@ -58,10 +58,17 @@ its schematic.
        the doubled fixtures now run only in `make loops-full`, outside CI.
        Doubling the fixtures moves no margin of the two holds by more
        than 0.04 degrees at fast_cold and 0.03 at slow_cold (extracted
-       core). The hold with stages 1 and 2 both amplifying finds no DC
-       solution at either corner: the transient fallback settles with the
-       output common mode near 0.05 V, so R2's comparison is not available
-       on this revision (signoff/pending). The ota bench's gain at zero
+       core). With ota1 and switches1 simulated from their merged fingers
+       (section 4), the hold with stages 1 and 2 both amplifying has a DC
+       solution at slow_cold (output common mode 0.593 V, cmc 0.379 V):
+       stage 1's margin is 69.9 degrees at 50.5 MHz with stage 2
+       amplifying against 64.6 degrees at 49.3 MHz with it sampling, so
+       the row's hold (stage 2 sampling) is the lower by 5.2 degrees
+       (make loops-full, `signoff sim` of 2026-12-26 from 09:12). At
+       fast_cold gmin and source stepping still fail for that hold and the
+       transient fallback settles with stage 1's output common mode at
+       0.034 V, so the comparison there stays open (signoff/pending). The
+       ota bench's gain at zero
        output is 76.488 dB at slow_cold and 76.487 dB with its fixtures
        doubled (make ota-fixture).
    * - R3
@@ -316,14 +323,39 @@ rule (doc/failures.rst 4.4); section 4 compares the two.
      - herpipe/compensation.py evaluates the expression from the
        compensation bench's gm1,2, gm5, C1 and Cp of each OTA at each
        corner (make compensation); ota1.sp and ota2.sp quote its numbers.
-     - CkI is 74 fF (fast_cold) to 82 fF (slow_hot, wcs capacitors) for
-       ota1 and 47 to 49 fF for ota2 (compensation bench, schematic). With
+     - CkI is 76.6 fF (fast_cold) to 86.9 fF (slow_hot, wcs capacitors)
+       for ota1 and 47 to 49 fF for ota2 (`make compensation` of
+       2026-12-26 from 09:18, schematic; Cp holds the present Ck). With
        Ck at the expression the stage-1 margin is 41 (fast_cold) to 51
        degrees (slow_cold), and doubling gm5 brings fast_cold only to 47,
        because xm5's gate adds to C1. Ck stays above the expression: ota1
        131 fF (raised from 115 fF for the drawn core's 40 fF on ap and an,
-       doc/failures.rst 1.9), ota2 60 fF. Which assumption of the
-       expression the MDAC breaks is not established (signoff/pending).
+       doc/failures.rst 1.9), ota2 60 fF. herpipe/compensation.py also
+       evaluates the expression's own small-signal model (input current
+       into the buffer node, the common-gate buffer gm9 into C1, gm5 into
+       Cp, Ck from the output to the buffer node). Under the procedure's
+       unity feedback that model gives 32.4 degrees at CkI, not 60, and
+       needs 131 fF for 60 (ota1, fast_cold, compensation bench,
+       schematic): the expression as read, with the product Cp C1, does
+       not hold even for its own model. With the MDAC's feedback factor
+       the model needs less (70 fF), and with the feedback factor read from
+       the loop's own AC run (0.345) and the drawn core's wiring on the
+       buffer node (80 fF in all) and on C1 (46 fF in all) it gives
+       56.9 degrees at CkI, where the transistors give 38.0 degrees at
+       81 MHz (loops_stage1 at fast_cold, a copy of its `signoff sim` run
+       of 2026-12-26 with both Ck set to CkI in the extracted ota1 netlist,
+       7.49 um squares). Cancelling the buffer
+       node's capacitance with a negative capacitor gains only 5.6 degrees
+       (43.6). The transistor loop lags the model by a phase that grows like
+       one more pole near 175 MHz; the model with C1 at 100 fF in place of
+       46 fF gives both the transistors' margin (38.2 degrees) and their
+       crossover (82 MHz), and the transistors' bp-to-ap transfer reads
+       C1 near 100 fF at 10 MHz and near 60 fF at 40 MHz, as a Miller share
+       of xm5's gate-drain capacitance would. So the assumption that the
+       MDAC breaks is that the first stage's output node carries only its
+       grounded C1; the model with xm5's extracted gate-drain capacitance
+       (about 2 fF) between C1 and the output does not yet reproduce it,
+       so the mechanism is not fully established (signoff/pending).
 
 Crossings
 ---------
@@ -337,9 +369,13 @@ fast_cold_wcs (ff, -20 C, 1.32 V, wcs). Results, in that order:
 - ota: gain over the swing 70.4, 75.2 and 78.8 dB (60 dB or more).
 - loops_stage1: stage-1 margin 58.3 and 64.2 degrees at fast_hot_low and
   fast_cold_wcs, CMFB margin 60.9 and 62.1 degrees. At slow_cold_bcs no DC
-  operating point was found (gmin and source stepping failed, and the
-  transient fallback settled with the output common mode at 0.05 V);
-  listed in signoff/pending.
+  operating point was found in that run (gmin and source stepping failed,
+  and the transient fallback settled with the output common mode at
+  0.05 V). With ota1 and switches1 simulated from their merged fingers
+  (section 4) gmin stepping finds it: stage-1 margin 59.5 degrees at
+  56.2 MHz, CMFB margin 57.9 degrees, output common mode 0.597 V
+  (`signoff sim` of 2026-12-26 from 08:47). Why the unmerged netlist
+  failed there is not established.
 - step: settle_ns 23.2, 16.5 and 13.7 ns (30 ns or less); output
   common-mode error where the residue is read 47.8, 9.5 and 20.2 mV. At
   fast_hot_low this misses the project's step_settled_cm (35 mV): the

@@ -378,3 +378,24 @@ steps and the start-ups ran through, but mismatch seed 16 stopped at
 The cause inside ngspice's retries is the one of 4.3; the choice of rule
 only moves where an iterate first runs away, so a long run can still
 stop, and each signoff run is read for it.
+
+4.5 A 0.2 ns step limit moved the clock edges
+----------------------------------------------
+
+To cut CPU time, the step limit of the lane transients went from 0.1 ns to
+0.2 ns (`signoff sim` runs of 2026-12-26 from 08:27, stage 1's core
+extracted with merged fingers). A lane period then took about 8 s of CPU in
+place of 12 s, the ramp gave the same 64 codes at all four corners and the
+sine the same SNDR, but the ramp at fast_cold read a capture hold of
+1.727 ns where 0.1 ns gives 2.318 ns, and two mismatch seeds gave 0.04 %
+less gain error (0.549 % against 0.586 %, 0.466 % against 0.506 %). Ten
+periods of the lane at fast_cold with the clock generator's edges written
+out, against a 0.05 ns limit, showed why: at 0.2 ns every latch and phase
+edge came 0.14 to 0.28 ns early, where 0.1 ns kept them within 0.03 ns.
+The damped trapezoidal rule's error estimate lets the step span the clock
+generator's gate delays. With the error estimate tightened (trtol 1 in
+place of 7) a 0.2 ns or 0.5 ns limit kept every edge within 0.02 ns, but
+cost as much CPU as the 0.1 ns limit (158 and 139 s against 139 s), and
+with trtol 2 or 3 a 0.5 ns limit stopped with "timestep too small" at 0.14
+and 0.40 us. With the 0.2 ns limit, mismatch seed 18 of 40 also stopped at
+1.104 us. The lane transients keep the 0.1 ns limit.

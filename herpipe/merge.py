@@ -1,0 +1,135 @@
+"""Parallel fingers of an extracted netlist, merged into one device each.
+
+Magic extracts every finger of a drawn transistor as its own device, so the
+drawn ota1 simulates 164 transistors where its schematic has 37. Fingers in
+parallel (same model, gate, bulk, width and length, and the same two
+diffusion nets in either order) become one device with m equal to their
+number. Each diffusion net keeps its total junction area and perimeter:
+
+    ad = (sum of the area on the drain net) / m,  and so for as, pd, ps
+
+so the junction capacitance on every net is unchanged. The kit scales its
+threshold and mobility mismatch by 1/sqrt(m l w), so m fingers drawn as one
+device with m carry the same mismatch as the fingers do together.
+A dummy with drain, gate, source and bulk on one net carries no current and
+no junction bias, and is dropped. Every other line is kept as it is.
+
+    python3 -m herpipe.merge IN.spice OUT.spice
+"""
+
+import sys
+from collections import OrderedDict
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+JUNCTION = ("ad", "as", "pd", "ps")
+
+
+def value(text):
+    """A SPICE number with an optional scale suffix (1.5u, 0.63105n, 2)."""
+    text = text.strip().lower()
+    if text and text[-1] in SUFFIX:
+        return float(text[:-1]) * SUFFIX[text[-1]]
+    return float(text)
+
+
+def joined_lines(text):
+    """The netlist's lines with '+' continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def parse_mos(line):
+    """(name, d, g, s, b, model, params) of a kit MOS line, or None."""
+    words = line.split()
+    if len(words) < 6 or words[0][0] not in "xX" or words[5] not in MOS_MODELS:
+        return None
+    params = OrderedDict()
+    for word in words[6:]:
+        if "=" not in word:
+            raise ValueError(f"unparsed parameter {word!r} in: {line}")
+        key, text = word.split("=", 1)
+        params[key.lower()] = text
+    for key in ("w", "l") + JUNCTION:
+        if key not in params:
+            raise ValueError(f"no {key} in: {line}")
+        value(params[key])
+    return words[0], words[1], words[2], words[3], words[4], words[5], params
+
+
+def merge(text):
+    """The netlist text with parallel fingers merged, and a count line."""
+    out = []
+    groups = OrderedDict()
+    kept = dropped = fingers = 0
+    for line in joined_lines(text):
+        mos = parse_mos(line)
+        if mos is None:
+            if line.lower().startswith(".ends"):
+                out.extend(write_groups(groups))
+                kept += len(groups)
+                groups = OrderedDict()
+            out.append(line)
+            continue
+        name, d, g, s, b, model, params = mos
+        fingers += 1
+        if d == g == s == b:
+            dropped += 1
+            continue
+        others = tuple((k, v) for k, v in params.items() if k not in JUNCTION + ("m",))
+        key = (model, g, b, frozenset((d, s)), others)
+        group = groups.setdefault(key, {"name": name, "d": d, "s": s, "m": 0,
+                                        "area": {}, "perim": {}})
+        m = value(params.get("m", "1"))
+        if m != int(m) or m < 1:
+            raise ValueError(f"m is not a whole number in: {line}")
+        group["m"] += int(m)
+        for net, a, p in ((d, "ad", "pd"), (s, "as", "ps")):
+            group["area"][net] = group["area"].get(net, 0.0) + m * value(params[a])
+            group["perim"][net] = group["perim"].get(net, 0.0) + m * value(params[p])
+    if groups:
+        raise ValueError("devices after the last .ends")
+    return out, fingers, kept, dropped
+
+
+def write_groups(groups):
+    lines = []
+    for (model, g, b, _, others), group in groups.items():
+        d, s, m = group["d"], group["s"], group["m"]
+        words = [group["name"], d, g, s, b, model]
+        words += [f"{k}={v}" for k, v in others]
+        if d == s:
+            # both diffusions on one net: split its total evenly
+            area_d = area_s = group["area"][d] / 2
+            perim_d = perim_s = group["perim"][d] / 2
+        else:
+            area_d, area_s = group["area"][d], group["area"][s]
+            perim_d, perim_s = group["perim"][d], group["perim"][s]
+        words += [f"ad={area_d / m:.6g}", f"as={area_s / m:.6g}",
+                  f"pd={perim_d / m:.6g}", f"ps={perim_s / m:.6g}", f"m={m}"]
+        lines.append(" ".join(words))
+    return lines
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit("usage: python3 -m herpipe.merge IN.spice OUT.spice")
+    with open(argv[1]) as handle:
+        text = handle.read()
+    lines, fingers, kept, dropped = merge(text)
+    if fingers == 0:
+        raise SystemExit(f"{argv[1]}: no transistor of the kit found")
+    header = (f"* generated by herpipe/merge.py from {argv[1]}: {fingers} extracted "
+              f"transistors as {kept} devices, {dropped} shorted dummies dropped; do not edit")
+    with open(argv[2], "w") as handle:
+        handle.write(header + "\n" + "\n".join(lines) + "\n")
+    print(header[2:])
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -33,7 +33,13 @@ where F counts the flash comparators above -Vref/2, 0 and +Vref/2.
 Stage 1's OTA, CMFB, switches and capacitor array (ota1, cmfb1, switches1,
 caps1) are drawn (layout/, doc/*_layout.png) and every lane and stage bench
 runs them extracted from their layouts (capacitance only); every other
-block is simulated from its schematic. The figures below come from the
+block is simulated from its schematic. Magic extracts each finger of a drawn
+transistor as its own device; herpipe/merge.py merges the fingers that are in
+parallel into one device with m, keeping each net's junction area and
+perimeter and every extracted capacitor, and drops dummies with all four
+terminals on one rail (ota1: 164 extracted transistors as 37 devices,
+switches1: 163 as 111). signoff matches that netlist with the schematic and
+with Magic's capacitance on every run. The figures below come from the
 signoff runs of `.ci/run` on a fresh clone on 2026-12-26 from 06:04 ("CI
 run"); doc/design_review.rst gives the CPU minutes of each bench.
 
@@ -120,8 +126,8 @@ valid while its latch clock is high (half a period) rather than a whole period.
 |---|---|
 | spice/ | one subcircuit per block |
 | benches/ | ngspice testbenches, their shared includes, and the staircases and clock that herpipe/stimuli.py writes for them |
-| herpipe/ | Python measurements: codes from raw bits, SNDR, settling, gain error and residue |
+| herpipe/ | Python measurements (codes from raw bits, SNDR, settling, gain error and residue), the CkI expression and its model, the stimuli generator and the merge of extracted fingers |
 | tests/ | pytest tests of the measurements, and planted faults in tests/faults/ |
-| layout/ | KLayout scripts that draw ota1, cmfb1, switches1 and caps1, the project's own check of the LU.b and wide-spacing rules, and the snapshot generator |
+| layout/ | KLayout scripts that draw ota1, cmfb1, switches1 and caps1, the project's own check of the LU.b and wide-spacing rules, the snapshot generator, and extract.toml, which `signoff extract` reads before herpipe/merge.py |
 | signoff/ | the signoff configurations, the locked limits, the crossings and the pending list |
 | doc/ | design review and design failures |
