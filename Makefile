@@ -51,11 +51,25 @@ generated: $(STAIRCASES:%=build/%_levels.inc) build/clock.inc
 test: venv generated
 	$(RUN) python3 -m pytest -q tests
 
+# The configurations run side by side (the drawn blocks' short runs fill
+# the cores that the lane's long sine leaves idle); each one's output is
+# printed whole once all have ended, with its exit status.
 signoff: venv
-	@status=0; \
+	@mkdir -p build/signoff-logs; \
 	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(RUN) signoff run $$config > build/signoff-logs/$$name.log 2>&1; \
+		  echo $$? > build/signoff-logs/$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		$(RUN) signoff run $$config || status=1; \
+		cat build/signoff-logs/$$name.log; \
+		code=$$(cat build/signoff-logs/$$name.status 2>/dev/null || echo missing); \
+		echo "== exit status $$code"; \
+		[ "$$code" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \

@@ -460,6 +460,34 @@ This is over the 200 CPU minutes that the signoff runs of CI are to take,
 and over the 40 minutes of wall time on 8 cores; signoff/pending keeps the
 budget open. The 40 mismatch seeds take 45 % of it.
 
+Attempts at the budget
+----------------------
+
+1. reltol 1e-3 with a PWL clock, KLU and a 0.1 ns step limit
+   (doc/failures.rst 4.3): about 15 s of CPU a lane period against 21 to
+   24 s, with the codes and settling of the table below.
+2. The damped trapezoidal rule in place of gear (doc/failures.rst 4.4):
+   the same cost, and it runs past the ramp's stop at fast_cold.
+3. Parallel fingers merged (herpipe/merge.py): Magic extracts every finger
+   of the drawn ota1 and switches1 as its own transistor, 164 and 163 of
+   them where the schematics have 37 and 111. Merged into one device with
+   m, each net keeping its junction area and perimeter and every extracted
+   capacitor kept, the lane's ten-period cycles deck at typical took
+   133.3 s of CPU in place of 158.2 s (-16 %) and drew 0.71209 mW against
+   0.71204 mW; the ota bench read 70.1337 dB at slow_hot as before (signoff
+   run of signoff/ota1.toml), loops_stage1 at fast_cold 59.062 and 57.598
+   degrees as in the CI run, loops at fast_cold the same 56.79 and 58.83
+   degrees in 5.5 CPU minutes in place of 12.4, and the ramp at fast_cold
+   the same 64 codes and the same capture hold, 2.318 ns, in 14.7 CPU
+   minutes in place of 17.5 (`signoff sim` runs of 2026-12-26 from 08:07).
+   A mismatch seed takes 3.3 CPU minutes in place of 3.7 to 4.6.
+4. A 0.2 ns step limit: a lane period in about 8 s of CPU, but the clock
+   generator's edges came 0.14 to 0.28 ns early and one mismatch seed
+   stopped; not kept (doc/failures.rst 4.5).
+
+The sine, whose codes moved at reltol 1e-3 (below), now runs at reltol
+1e-4, which adds about 20 CPU minutes and lies on CI's longest path.
+
 Loosened settings
 -----------------
 
@@ -501,5 +529,9 @@ its 128 codes differ by one LSB between the old setting and the new ones
 128 codes. A third run with the damped trapezoidal rule at reltol 1e-4
 (`signoff sim`, 52 CPU minutes against 32) gave 36.71 dB, one code away
 from the old setting and four from reltol 1e-3, so the looser reltol is
-what moves those codes. All figures are above the 33 dB of the row; the
-shift stands in signoff/pending.
+what moves those codes. The sine deck therefore runs at reltol 1e-4
+(benches/sine.sp), under the same damped trapezoidal rule and 0.1 ns
+limit: with ota1 and switches1 from their merged fingers it gives 36.710 dB
+of SNDR and 45.24 dB of SFDR in 46.8 CPU minutes (a copy of the
+`signoff sim` run of 2026-12-26 from 08:36), 0.02 dB from the old setting.
+The ramp, step, start-up and mismatch decks keep reltol 1e-3.
