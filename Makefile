@@ -55,7 +55,7 @@ test: venv generated
 # the cores that the lane's long sine leaves idle); each one's output is
 # printed whole once all have ended, with its exit status.
 signoff: venv
-	@mkdir -p build/signoff-logs; \
+	@rm -rf build/signoff-logs; mkdir -p build/signoff-logs; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		( $(RUN) signoff run $$config > build/signoff-logs/$$name.log 2>&1; \
@@ -150,7 +150,7 @@ build/gds/ota1.gds: layout/ota1.py layout/kit.py
 # schematic and with Magic's capacitance on every run
 MERGED := ota1 switches1
 
-build/merged/%.spice: build/gds/%.gds herpipe/merge.py
+build/merged/%.spice: build/gds/%.gds spice/%.sp layout/extract.toml herpipe/merge.py
 	@mkdir -p build/merged
 	signoff extract layout/extract.toml $*
 	$(PYTHON) -m herpipe.merge build/extracted/$*.spice $@

@@ -71,6 +71,15 @@ xs1 vinp vinn r1p r1n b1hi b1lo p1 p1b p1e p1eb p2 p2b latch1
 xs2 r1p  r1n  r2p r2n b2hi b2lo p2 p2b p2e p2eb p1 p1b latch2
 +   refp refn vcm vcmi tap65 tap55 ib2 vdd 0                      stage
 
+.include benches/stage_start.inc
+
+* reltol 1e-3: with ota1 and switches1 from their merged fingers, gmin and
+* source stepping miss the operating point at slow_cold under reltol 1e-4,
+* and reach it under 1e-3. At slow_hot, where both run, the least gain over
+* the swing is 70.124 dB against 70.143 dB and the gain at zero output
+* 72.261 dB under both (doc/design_review.rst, section 4).
+.option reltol=1e-3
+
 cwr1p  r1p    0      15f
 cwr1n  r1n    0      15f
 cwr2p  r2p    0      15f

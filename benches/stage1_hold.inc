@@ -104,18 +104,9 @@ rtn2 xs2.tn vcmi 1g
 ecm2 cm2 0 vol='(v(r2p) + v(r2n))/2 + v(xs2.vbc) - v(vcm)'
 rcm2 cm2 xs2.cmc 1g
 
-.nodeset v(xs1.cmc)=0.36 v(xs2.cmc)=0.44 v(r1p)=0.6 v(r1n)=0.6 v(r2p)=0.6 v(r2n)=0.6
-* The ladder and the replica outputs start near their levels: from zero the
-* kit's resistor model runs past its vmax in gmin stepping at slow_cold, and
-* the operating point then fails or comes only from the transient fallback.
+* The ladder starts near its levels: from zero the kit's resistor model
+* runs past its vmax in gmin stepping at slow_cold, and the operating point
+* then fails or comes only from the transient fallback.
 .nodeset v(refp)=0.8 v(xbias.tap75)=0.75 v(tap70)=0.7 v(tap65)=0.65 v(vcm)=0.6
 +        v(tap55)=0.55 v(tap50)=0.5 v(xbias.tap45)=0.45 v(refn)=0.4 v(vcmi)=0.3
-+        v(xs1.vbc)=0.36 v(xs2.vbc)=0.44
-* each OTA's bias legs and replica between their levels at typical and
-* slow_cold (operating points of loops_stage1, hold a)
-.nodeset v(xs1.xota.br)=0.35 v(xs1.xota.ar)=0.24 v(xs1.xota.tr)=0.9 v(xs1.xota.vpcr)=0.6 v(xs1.xota.vpc)=0.6
-+        v(xs1.xota.ap)=0.26 v(xs1.xota.an)=0.26 v(xs1.xota.bp)=0.55 v(xs1.xota.bn)=0.55 v(xs1.xota.tail)=0.78
-+        v(xs1.xota.vn3)=0.45 v(xs1.xota.vn9)=0.62 v(xs1.xota.vp4)=0.46
-.nodeset v(xs2.xota.br)=0.44 v(xs2.xota.ar)=0.25 v(xs2.xota.tr)=0.85 v(xs2.xota.vpcr)=0.6 v(xs2.xota.vpc)=0.6
-+        v(xs2.xota.ap)=0.25 v(xs2.xota.an)=0.25 v(xs2.xota.bp)=0.55 v(xs2.xota.bn)=0.55 v(xs2.xota.tail)=0.78
-+        v(xs2.xota.vn3)=0.48 v(xs2.xota.vn9)=0.62 v(xs2.xota.vp4)=0.47
+.include benches/stage_start.inc

@@ -58,16 +58,21 @@ its schematic.
        the doubled fixtures now run only in `make loops-full`, outside CI.
        Doubling the fixtures moves no margin of the two holds by more
        than 0.04 degrees at fast_cold and 0.03 at slow_cold (extracted
-       core). With ota1 and switches1 simulated from their merged fingers
+       core, fingers not yet merged). With ota1 and switches1 simulated from their merged fingers
        (section 4), the hold with stages 1 and 2 both amplifying has a DC
        solution at slow_cold (output common mode 0.593 V, cmc 0.379 V):
        stage 1's margin is 69.9 degrees at 50.5 MHz with stage 2
        amplifying against 64.6 degrees at 49.3 MHz with it sampling, so
        the row's hold (stage 2 sampling) is the lower by 5.2 degrees
-       (make loops-full, `signoff sim` of 2026-12-26 from 09:12). At
+       (make loops-full, `signoff sim` of 2026-12-26 from 09:12, stage
+       1's core extracted). At
        fast_cold gmin and source stepping still fail for that hold and the
        transient fallback settles with stage 1's output common mode at
-       0.034 V, so the comparison there stays open (signoff/pending). The
+       0.034 V, so the comparison there stays open (signoff/pending). In
+       the same run the doubled fixtures (2 Gohm) found no DC solution for
+       holds a and b at slow_cold (source stepping failed and the fallback
+       settled near 0.05 V), where the unmerged netlist had found them, so
+       the fixture check is open there on this revision too. The
        ota bench's gain at zero
        output is 76.488 dB at slow_cold and 76.487 dB with its fixtures
        doubled (make ota-fixture).
@@ -374,8 +379,8 @@ fast_cold_wcs (ff, -20 C, 1.32 V, wcs). Results, in that order:
   0.05 V). With ota1 and switches1 simulated from their merged fingers
   (section 4) gmin stepping finds it: stage-1 margin 59.5 degrees at
   56.2 MHz, CMFB margin 57.9 degrees, output common mode 0.597 V
-  (`signoff sim` of 2026-12-26 from 08:47). Why the unmerged netlist
-  failed there is not established.
+  (`signoff sim` of 2026-12-26 from 08:47, stage 1's core extracted). Why
+  the unmerged netlist failed there is not established.
 - step: settle_ns 23.2, 16.5 and 13.7 ns (30 ns or less); output
   common-mode error where the residue is read 47.8, 9.5 and 20.2 mV. At
   fast_hot_low this misses the project's step_settled_cm (35 mV): the
@@ -479,7 +484,8 @@ Attempts at the budget
    degrees as in the CI run, loops at fast_cold the same 56.79 and 58.83
    degrees in 5.5 CPU minutes in place of 12.4, and the ramp at fast_cold
    the same 64 codes and the same capture hold, 2.318 ns, in 14.7 CPU
-   minutes in place of 17.5 (`signoff sim` runs of 2026-12-26 from 08:07).
+   minutes in place of 17.5 (`signoff sim` runs of 2026-12-26 from 08:07,
+   stage 1's core extracted).
    A mismatch seed takes 3.3 CPU minutes in place of 3.7 to 4.6.
 4. A 0.2 ns step limit: a lane period in about 8 s of CPU, but the clock
    generator's edges came 0.14 to 0.28 ns early and one mismatch seed
