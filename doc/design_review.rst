@@ -338,29 +338,31 @@ rule (doc/failures.rst 4.4); section 4 compares the two.
        doc/failures.rst 1.9), ota2 60 fF. herpipe/compensation.py also
        evaluates the expression's own small-signal model (input current
        into the buffer node, the common-gate buffer gm9 into C1, gm5 into
-       Cp, Ck from the output to the buffer node). Under the procedure's
-       unity feedback that model gives 32.4 degrees at CkI, not 60, and
-       needs 131 fF for 60 (ota1, fast_cold, compensation bench,
-       schematic): the expression as read, with the product Cp C1, does
-       not hold even for its own model. With the MDAC's feedback factor
-       the model needs less (70 fF), and with the feedback factor read from
-       the loop's own AC run (0.345) and the drawn core's wiring on the
-       buffer node (80 fF in all) and on C1 (46 fF in all) it gives
-       56.9 degrees at CkI, where the transistors give 38.0 degrees at
-       81 MHz (loops_stage1 at fast_cold, a copy of its `signoff sim` run
-       of 2026-12-26 with both Ck set to CkI in the extracted ota1 netlist,
-       7.49 um squares). Cancelling the buffer
-       node's capacitance with a negative capacitor gains only 5.6 degrees
-       (43.6). The transistor loop lags the model by a phase that grows like
-       one more pole near 175 MHz; the model with C1 at 100 fF in place of
-       46 fF gives both the transistors' margin (38.2 degrees) and their
-       crossover (82 MHz), and the transistors' bp-to-ap transfer reads
-       C1 near 100 fF at 10 MHz and near 60 fF at 40 MHz, as a Miller share
-       of xm5's gate-drain capacitance would. So the assumption that the
-       MDAC breaks is that the first stage's output node carries only its
-       grounded C1; the model with xm5's extracted gate-drain capacitance
-       (about 2 fF) between C1 and the output does not yet reproduce it,
-       so the mechanism is not fully established (signoff/pending).
+       the output, Ck from the output to the buffer node, the output's
+       other load to ground). Under the procedure's unity feedback that
+       model gives 38.8 to 39.5 degrees at CkI, not 60, and needs 112 to
+       126 fF for 60 (ota1; ota2 38.8 to 39.9 degrees, 70 to 72 fF; make
+       compensation, schematic): the expression as read, with the product
+       Cp C1, does not hold even for its own model. With the MDAC's
+       feedback factor the model needs less (60 to 69 fF). With the
+       feedback factor read from the loop's own AC run (0.345) and the
+       drawn core's wiring on the buffer node (80 fF in all) and on C1
+       (46 fF in all) it gives 64.3 degrees at CkI, where the transistors
+       give 38.0 degrees at 81 MHz (loops_stage1 at fast_cold, a copy of
+       its `signoff sim` run of 2026-12-26 with both Ck set to CkI in the
+       extracted ota1 netlist, 7.49 um squares). Cancelling the buffer
+       node's capacitance with a negative capacitor gains the transistors
+       5.6 degrees (43.6) and the model 3.7. The transistor loop lags the
+       model by a phase that grows like one more pole near 130 MHz; the
+       model with C1 at 140 fF in place of 46 fF gives both the
+       transistors' margin (37.6 degrees) and their crossover (80.6 MHz),
+       and the transistors' bp-to-ap transfer also reads a C1 well above
+       46 fF (near 100 fF at 10 MHz, less at 40 MHz), as a Miller share of
+       xm5's gate-drain capacitance would. So the assumption that the MDAC
+       breaks is that the first stage's output node carries only its
+       grounded C1; xm5's extracted gate-drain capacitance (about 2 fF)
+       alone is too small to explain it, so the mechanism is not
+       established (signoff/pending).
 
 Crossings
 ---------
@@ -402,12 +404,13 @@ fast_cold_wcs (ff, -20 C, 1.32 V, wcs). Results, in that order:
 4 Run times
 ===========
 
-`.ci/run` on a fresh clone with an empty HOME (2026-12-26 from 06:04, "CI
-run", 8 cores, shared for its first half hour with two single-thread runs
-of the same revision) passed in 58 minutes of wall time and 367 minutes of
-CPU (user and system, from /usr/bin/time around `.ci/run`), the build and
-tests included. Each deck prints its own CPU seconds (cpu_s, read from
-/proc for the simulator process); the table gives them in minutes.
+`.ci/run` on a fresh clone with an empty HOME (2026-12-26 from 10:48, "CI
+run", 8 cores, no other runs) passed in 47 minutes of wall time and 297
+minutes of CPU (user and system, from /usr/bin/time around `.ci/run`), the
+build and tests included. Each deck prints its own CPU seconds (cpu_s,
+read from /proc for the simulator process); the table gives them in
+minutes, with those of the CI run of 06:04 (before the fingers were
+merged and the sine went to reltol 1e-4) in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -417,53 +420,54 @@ tests included. Each deck prints its own CPU seconds (cpu_s, read from
      - slow_hot
      - slow_cold
      - fast_cold
-   * - sine (139.5 periods)
-     - 31.5
+   * - sine (139.5 periods, reltol 1e-4)
+     - 44.8 (31.5 at reltol 1e-3)
      - not run
      - not run
      - not run
    * - ramp (75.5 periods)
-     - 17.5
-     - 17.2
-     - 17.1
-     - 17.5
+     - 15.0 (17.5)
+     - 14.8 (17.2)
+     - 15.0 (17.1)
+     - 14.8 (17.5)
    * - mismatch, each of 40 seeds (27 periods of stages 1 and 2, gear)
      - not run
      - not run
-     - 3.7 to 4.6, 159.5 in all
+     - 2.6 to 3.4, 118.5 in all (159.5)
      - not run
    * - step
-     - 2.2
-     - 2.2
-     - 2.5
-     - 2.6
+     - 1.7 (2.2)
+     - 1.6 (2.2)
+     - 1.8 (2.5)
+     - 1.7 (2.6)
    * - startup (45 periods)
-     - 12.1
-     - 11.7
-     - 11.8
-     - 12.0
+     - 7.9 (12.1)
+     - 7.9 (11.7)
+     - 7.7 (11.8)
+     - 8.1 (12.0)
    * - loops
-     - 7.7
-     - 5.8
-     - 6.9
-     - 12.4
+     - 4.0 (7.7)
+     - 4.0 (5.8)
+     - 4.6 (6.9)
+     - 5.5 (12.4)
    * - ota
      - not run
-     - 1.4
-     - 1.3
+     - 0.8 (1.4)
+     - 0.6 (1.3)
      - not run
 
-signoff/herpipe.toml took 353.0 CPU minutes of these. The drawn blocks'
-configurations took 11.9 in all: ota1 0.7, cmfb1 1.7, caps1 3.2 with its
-two faults, switches1 6.3 (the step bench at four corners). In the CI run
-before it (from 05:04), mismatch seed 16 stopped at 0.768 us with
-"timestep too small" under the damped trapezoidal rule (137.7 CPU minutes
-for the 40 seeds); the mismatch bench now uses the gear rule, under which
-all 40 seeds ran in both the full run of section 3 and this CI run.
+signoff/herpipe.toml took 280.6 CPU minutes of these (353.0 before). The
+drawn blocks' configurations took 13.6 in all: ota1 0.6, cmfb1 2.1, caps1
+4.1 with its two faults, switches1 6.8 (the step bench at four corners).
+The five configurations now run side by side (make signoff), so the
+blocks' runs fill the cores while the sine, the longest single run, ends
+the lane's; the wall time is that of the lane's configuration.
 
-This is over the 200 CPU minutes that the signoff runs of CI are to take,
-and over the 40 minutes of wall time on 8 cores; signoff/pending keeps the
-budget open. The 40 mismatch seeds take 45 % of it.
+This is still over the 200 CPU minutes that the signoff runs of CI are to
+take, and over the 40 minutes of wall time on 8 cores, though under 60;
+signoff/pending keeps the budget open with these figures. The 40 mismatch
+seeds take 42 % of it, and the sine at reltol 1e-4 alone sets the wall
+time.
 
 Attempts at the budget
 ----------------------
@@ -492,7 +496,8 @@ Attempts at the budget
    stopped; not kept (doc/failures.rst 4.5).
 
 The sine, whose codes moved at reltol 1e-3 (below), now runs at reltol
-1e-4, which adds about 20 CPU minutes and lies on CI's longest path.
+1e-4: 44.8 CPU minutes in the CI run, against 31.5 at reltol 1e-3 before
+the merge, and it lies on CI's longest path.
 
 Loosened settings
 -----------------
@@ -541,3 +546,11 @@ limit: with ota1 and switches1 from their merged fingers it gives 36.710 dB
 of SNDR and 45.24 dB of SFDR in 46.8 CPU minutes (a copy of the
 `signoff sim` run of 2026-12-26 from 08:36), 0.02 dB from the old setting.
 The ramp, step, start-up and mismatch decks keep reltol 1e-3.
+
+The ota bench (and its fixture copy) went from reltol 1e-4 to 1e-3, for
+its operating point at slow_cold with the merged fingers (doc/failures.rst
+4.6). At slow_hot, where both settings converge, the least gain over the
+swing is 70.124 dB against 70.143 dB (0.02 dB) and the gain at zero output
+72.261 dB under both (`signoff sim` runs of 2026-12-26 from 10:42, stage
+1's core extracted); the CI run reads 70.124 dB at slow_hot and 75.177 dB
+at slow_cold.

@@ -399,3 +399,21 @@ cost as much CPU as the 0.1 ns limit (158 and 139 s against 139 s), and
 with trtol 2 or 3 a 0.5 ns limit stopped with "timestep too small" at 0.14
 and 0.40 us. With the 0.2 ns limit, mismatch seed 18 of 40 also stopped at
 1.104 us. The lane transients keep the 0.1 ns limit.
+
+4.6 The ota bench's operating point at slow_cold
+-------------------------------------------------
+
+The first CI run with ota1 and switches1 simulated from their merged
+fingers (2026-12-26 from 09:48) failed on the ota bench at slow_cold: dynamic
+and true gmin stepping, source stepping and the transient fallback all
+failed, so ota_gain_cold had no figure, where the same bench with the
+unmerged netlist had converged. Start values for the held stages' common
+mode, replica and bias nodes (benches/stage_start.inc, shared with
+stage1_hold.inc) did not help by themselves; reltol 1e-3 for the bench did
+(75.177 dB over the swing and 76.489 dB at zero output, against 75.19 dB
+in the CI run of 06:04 and 76.488 dB in make ota-fixture before the merge).
+At slow_hot, where both settings
+converge, the least gain over the swing moves from 70.143 to 70.124 dB and
+the gain at zero output stays at 72.261 dB (`signoff sim` runs of
+2026-12-26 from 10:42, stage 1's core extracted). The ota bench and its
+fixture copy now run at reltol 1e-3 (benches/ota_body.inc).

@@ -38,13 +38,14 @@ def cki(gm12, gm5, cp, c1, margin_deg=MARGIN_DEG):
     return math.sqrt(gm12 / gm5 * shape * cp * c1)
 
 
-def loop_gain(freq, gm12, gm5, gm9, c1, cp, ck, cap=0.0, beta=1.0):
+def loop_gain(freq, gm12, gm5, gm9, c1, cl, ck, cap=0.0, beta=1.0):
     """Loop gain of the expression's small-signal model at each frequency.
 
     Three nodes: the buffer input ap (capacitance cap to ground), where the
     input pair's current gm1,2 vin enters; the first-stage output bp (C1,
-    R1), fed by the common-gate buffer gm9 from ap; and the output (Cp, Ro),
-    driven by gm5 from bp. Ck runs from the output to ap. beta closes the
+    R1), fed by the common-gate buffer gm9 from ap; and the output (cl to
+    ground, Ro), driven by gm5 from bp. Ck runs from the output to ap, so cl
+    is the output's load besides Ck (the bench's Cp less Ck). beta closes the
     loop from the output to the input (1 in the design procedure's unity
     feedback). Returned with its DC sign removed, so a stable loop starts
     at a phase of 0.
@@ -57,23 +58,23 @@ def loop_gain(freq, gm12, gm5, gm9, c1, cp, ck, cap=0.0, beta=1.0):
     nodal[:, 1, 1] = s * c1 + 1 / R1_OHM
     nodal[:, 2, 0] = -s * ck
     nodal[:, 2, 1] = gm5
-    nodal[:, 2, 2] = s * (cp + ck) + 1 / RO_OHM
+    nodal[:, 2, 2] = s * (cl + ck) + 1 / RO_OHM
     drive = np.zeros((s.size, 3, 1), dtype=complex)
     drive[:, 0, 0] = gm12
     volts = np.linalg.solve(nodal, drive)
     return -beta * volts[:, 2, 0]
 
 
-def loop_margin(gm12, gm5, gm9, c1, cp, ck, cap=0.0, beta=1.0):
+def loop_margin(gm12, gm5, gm9, c1, cl, ck, cap=0.0, beta=1.0):
     """(phase margin in degrees, crossover in Hz) of loop_gain."""
     for name, value in (("gm12", gm12), ("gm5", gm5), ("gm9", gm9), ("c1", c1),
-                        ("cp", cp), ("ck", ck), ("beta", beta)):
+                        ("cl", cl), ("ck", ck), ("beta", beta)):
         if not value > 0:
             raise ValueError(f"{name} must be positive, not {value}")
     if cap < 0:
         raise ValueError(f"cap must not be negative, not {cap}")
     freq = np.logspace(0, 12, 4801)
-    gain = loop_gain(freq, gm12, gm5, gm9, c1, cp, ck, cap, beta)
+    gain = loop_gain(freq, gm12, gm5, gm9, c1, cl, ck, cap, beta)
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if magnitude[0] <= 1 or magnitude[-1] >= 1:
@@ -87,11 +88,11 @@ def loop_margin(gm12, gm5, gm9, c1, cp, ck, cap=0.0, beta=1.0):
     return 180.0 + at_crossover - phase[0], crossover
 
 
-def ck_for_margin(target_deg, gm12, gm5, gm9, c1, cp, cap=0.0, beta=1.0):
+def ck_for_margin(target_deg, gm12, gm5, gm9, c1, cl, cap=0.0, beta=1.0):
     """The Ck at which loop_margin reaches target_deg (bisection in log Ck)."""
     low, high = 1e-15, 1e-11
     def margin(ck):
-        return loop_margin(gm12, gm5, gm9, c1, cp, ck, cap, beta)[0]
+        return loop_margin(gm12, gm5, gm9, c1, cl, ck, cap, beta)[0]
     if not margin(low) < target_deg < margin(high):
         raise ValueError(f"{target_deg} degrees is not reached between 1 fF and 10 pF")
     for _ in range(60):
@@ -125,16 +126,18 @@ def main(folder):
         cap = gm9 / (2 * math.pi * figures[f"{stage}_ap_pole_mhz"] * 1e6)
         value = cki(gm12, gm5, cp, c1)
         print(f"{stage}_cki_ff = {value * 1e15:.2f}")
+        # the bench's Cp holds the present Ck; the model draws Ck as a branch
+        cl = cp - ck
         # the expression's own model: unity feedback, no buffer-node capacitance
-        unity_pm, _ = loop_margin(gm12, gm5, gm9, c1, cp, value)
+        unity_pm, _ = loop_margin(gm12, gm5, gm9, c1, cl, value)
         print(f"{stage}_model_unity_pm_at_cki_deg = {unity_pm:.1f}")
-        unity_ck = ck_for_margin(MARGIN_DEG, gm12, gm5, gm9, c1, cp)
+        unity_ck = ck_for_margin(MARGIN_DEG, gm12, gm5, gm9, c1, cl)
         print(f"{stage}_model_unity_ck_ff = {unity_ck * 1e15:.2f}")
         # the same model with the MDAC's feedback factor and buffer-node capacitance
-        mdac_pm, mdac_fc = loop_margin(gm12, gm5, gm9, c1, cp, ck, cap, beta)
+        mdac_pm, mdac_fc = loop_margin(gm12, gm5, gm9, c1, cl, ck, cap, beta)
         print(f"{stage}_model_mdac_pm_deg = {mdac_pm:.1f}")
         print(f"{stage}_model_mdac_crossover_mhz = {mdac_fc / 1e6:.1f}")
-        mdac_ck = ck_for_margin(MARGIN_DEG, gm12, gm5, gm9, c1, cp, cap, beta)
+        mdac_ck = ck_for_margin(MARGIN_DEG, gm12, gm5, gm9, c1, cl, cap, beta)
         print(f"{stage}_model_mdac_ck_ff = {mdac_ck * 1e15:.2f}")
 
 

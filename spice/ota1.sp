@@ -66,8 +66,8 @@ xm8n  outn ib   vdd  vdd sg13_lv_pmos w=32u  l=1u   ng=16 ad=6.08p as=6.68p pd=3
 * compensation
 * ----------------------------------------------------------------------------
 * (3) 131 fF, 1.5 to 1.7 times the CkI expression (77 fF at fast_cold to
-* 87 fF at slow_hot, wcs caps); the expression's own model needs 131 to
-* 148 fF for 60 degrees at unity feedback (herpipe/compensation.py). At CkI
+* 87 fF at slow_hot, wcs caps); the expression's own model needs 112 to
+* 126 fF for 60 degrees at unity feedback (herpipe/compensation.py). At CkI
 * the loop margin falls to 41 degrees at fast_cold (schematic), and doubling
 * gm5 only brings fast_cold to 47, because xm5's gate adds to C1. The
 * drawn core adds 40 fF of wiring to ap and an, which took fast_cold from

@@ -57,7 +57,7 @@ xm8n  outn ib   vdd  vdd sg13_lv_pmos w=24u  l=1u   ng=12 ad=4.56p as=5.16p pd=2
 * ----------------------------------------------------------------------------
 * (3) 60 fF: 43 MHz loop crossover at slow_hot, 62 degrees at fast_cold;
 * 1.1 to 1.35 times the CkI expression (47 to 49 fF over the corners,
-* herpipe/compensation.py), whose own model needs 77 to 80 fF at unity feedback
+* herpipe/compensation.py), whose own model needs 70 to 72 fF at unity feedback
 xckp  outp ap   cap_cmim w=6.25u l=6.25u
 xckn  outn an   cap_cmim w=6.25u l=6.25u
 

@@ -40,16 +40,16 @@ perimeter and every extracted capacitor, and drops dummies with all four
 terminals on one rail (ota1: 164 extracted transistors as 37 devices,
 switches1: 163 as 111). signoff matches that netlist with the schematic and
 with Magic's capacitance on every run. The figures below come from the
-signoff runs of `.ci/run` on a fresh clone on 2026-12-26 from 06:04 ("CI
+signoff runs of `.ci/run` on a fresh clone on 2026-12-26 from 10:48 ("CI
 run"); doc/design_review.rst gives the CPU minutes of each bench.
 
 | row | limit | figure | bench, corner, run |
 |---|---|---|---|
-| SNDR, 7.148 MHz at -0.5 dBFS | 33 dB or more | 36.3 dB (SFDR 43.7 dB, ENOB 5.73 bits) | sine, typical, CI run |
+| SNDR, 7.148 MHz at -0.5 dBFS | 33 dB or more | 36.7 dB (SFDR 45.2 dB, ENOB 5.81 bits) | sine, typical, CI run |
 | power | 6 mW or less | 0.73 mW over the 128 converting periods | sine, typical, CI run |
 | code error, 64 code centres | 1 LSB or less | 0 at every corner | ramp, all four corners, CI run |
 | stage-1 gain error | 1 % or less | 0.71 % (40 seeds) | mismatch, slow_cold, CI run |
-| stage-1 residue peak | 0.4 V or less | 0.396 V (40 seeds) | mismatch, slow_cold, CI run |
+| stage-1 residue peak | 0.4 V or less | 0.395 V (40 seeds) | mismatch, slow_cold, CI run |
 | stage-1 settling to 0.5 % | 30 ns or less | 20.3 ns (slow_hot) | step, all four corners, CI run |
 | OTA DC gain, least over the swing | 60 dB or more | 70.1 dB (75.2 dB at slow_cold) | ota, slow_hot and slow_cold, CI run |
 | start-up common-mode error | 50 mV or less | 12.2 mV (slow_hot) | startup, all four corners, CI run |
@@ -60,7 +60,7 @@ run"); doc/design_review.rst gives the CPU minutes of each bench.
 
 The worst corner is given where a row runs at several. The project's own
 rows hold each stage's output common-mode error where the next stage
-samples it to 35 mV (largest 27.0 mV, mismatch seed 11), the raw
+samples it to 35 mV (largest 22.6 mV, mismatch seed 20), the raw
 bits' hold after their capture edge to 0.66 ns (least 2.32 ns, ramp at
 fast_cold, CI run), and the OTA gain at slow_cold to 60 dB. The four
 configurations of the drawn blocks (signoff/ota1.toml, cmfb1.toml,
@@ -78,7 +78,7 @@ with every row still open.
     make sine       # converts the 7.148 MHz sine at typical and prints SNDR and power
     make layout     # draws ota1, cmfb1, switches1 and caps1 into build/gds/
     make check      # pytest, the LU.b and wide-spacing check of each drawn GDS,
-                    # then signoff run on every configuration, then signoff/pending
+                    # then signoff run on every configuration (side by side), then signoff/pending
     make crossings  # each block's shortest bench at the three crossings (outside CI)
     make kickback loops-full ota-fixture compensation   # one-time checks (outside CI)
 
