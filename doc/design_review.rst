@@ -463,6 +463,14 @@ The five configurations now run side by side (make signoff), so the
 blocks' runs fill the cores while the sine, the longest single run, ends
 the lane's; the wall time is that of the lane's configuration.
 
+A second CI run, of commit eb0492c (from 11:39, the CkI model fix and
+documents on top of the revision above), gave the same figures in 54
+minutes of wall time and 348 CPU minutes (signoff/herpipe.toml 328.7, the
+mismatch seeds 136.2, the sine 51.5, each ramp 18.1 to 18.6), every bench
+15 to 20 % slower than in the run from 10:48 with nothing else running on
+the machine: its speed varies by that much between runs, so a comparison
+of settings is made within one run or between runs side by side.
+
 This is still over the 200 CPU minutes that the signoff runs of CI are to
 take, and over the 40 minutes of wall time on 8 cores, though under 60;
 signoff/pending keeps the budget open with these figures. The 40 mismatch
