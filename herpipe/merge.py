@@ -63,7 +63,8 @@ def parse_mos(line):
 
 
 def merge(text):
-    """The netlist text with parallel fingers merged, and a count line."""
+    """(lines with parallel fingers merged, transistors read, devices written,
+    dummies dropped)."""
     out = []
     groups = OrderedDict()
     kept = dropped = fingers = 0
