@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= ota
 CORNER  ?= typical
 
-.PHONY: all venv generated test signoff check sine sim clean crossings kickback loops-full ota-fixture compensation
+.PHONY: all venv generated test signoff check sine sim clean crossings kickback loops-full ota-fixture compensation cosim flow
 
 all: venv generated layout
 
@@ -162,3 +162,41 @@ rules: venv layout
 
 snapshots: layout
 	$(KLAYOUT) -r layout/snapshot.py
+
+# ============================================================================
+# ramp with the correction logic co-simulated (one-time check)
+# ============================================================================
+
+build/herpipe_correct.vvp: rtl/herpipe_correct.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+cosim: venv generated layout build/herpipe_correct.vvp
+	$(RUN) signoff sim signoff/herpipe.toml ramp_cosim --corner fast_cold --out build/ramp_cosim.fast_cold
+
+# ============================================================================
+# correction logic through the stock ORFS flow
+# ============================================================================
+
+flow: venv
+	$(RUN) python3 -m pytest -q tests/test_flowfigures.py
+	$(RUN) bash flow/run.sh
+
+# ============================================================================
+# correction logic bench and its vectors
+# ============================================================================
+
+.PHONY: vectors logic
+
+build/logic_vectors.txt: herpipe/model/vectors.py herpipe/model/correction.py \
+                        herpipe/lanebits.py herpipe/residue.py
+	@mkdir -p build
+	$(PYTHON) -m herpipe.model.vectors > $@
+
+vectors: build/logic_vectors.txt
+	@diff -u tests/cases/logic_vectors.txt build/logic_vectors.txt
+
+test: vectors
+
+logic: vectors
+	bash benches/logic.sh
