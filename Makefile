@@ -200,3 +200,30 @@ test: vectors
 
 logic: vectors
 	bash benches/logic.sh
+
+# ============================================================================
+# datasheet plots from a sign-off run and a loops_stage1 run
+# ============================================================================
+
+# RUN is taken by the PATH prefix above, so the two run folders have their own
+# names; PLOTS_NAMES may name the two runs for the files' text chunks, as in
+# PLOTS_NAMES='"the CI run of DATE" "a loops_stage1 run of DATE"'
+PLOTS_RUN   ?= build/signoff/herpipe
+PLOTS_LOOPS ?= build/loops_stage1.typical
+
+.PHONY: plots
+
+build/loops_stage1.typical: venv generated layout
+	$(RUN) signoff sim signoff/herpipe.toml loops_stage1 --corner typical --out $@
+
+plots: venv $(PLOTS_LOOPS)
+	$(VENV)/bin/python doc/plots.py $(PLOTS_RUN) $(PLOTS_LOOPS) $(PLOTS_NAMES)
+
+# ============================================================================
+# power by block at typical (one-time check)
+# ============================================================================
+
+.PHONY: power
+
+power: venv generated layout
+	$(RUN) signoff sim signoff/herpipe.toml power --corner typical --out build/power.typical

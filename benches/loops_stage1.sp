@@ -128,6 +128,8 @@ foreach hold a b
     echo "loop xs1_{$kind}_{$hold}: T(0) $&tdc, crossover $&fc_mhz MHz, margin $&pm deg"
     set pm_{$kind}_{$hold} = "$&pm"
     set fc_{$kind}_{$hold} = "$&fc_mhz"
+    set loopfile = loop_{$kind}_{$hold}.txt
+    wrdata $loopfile tmag tph
   end
 end
 

@@ -137,8 +137,13 @@ its schematic.
      - lane benches read each group at the middle of its window
        (herpipe/lanebits.py, with tests for a wrong edge and a late stage);
        ramp with the correction logic co-simulated at fast_cold
-     - Open. The correction logic is not built yet, so the co-simulated
-       ramp has not been run.
+     - Met. The ramp at fast_cold with rtl/herpipe_correct.sv in d_cosim
+       (Icarus) on the lane's own clk and raw bits gave the ideal codes 0
+       to 63, and all 64 agree with the codes that lanebits.py reads from
+       the raw bits; a code leaves the logic on the fourth clk rise after
+       its sample (ramp_cosim, `signoff sim` run of 2026-12-26 from
+       13:39, stage 1's core extracted, 15.1 CPU minutes; `make cosim`).
+       Outside CI, because of its run time.
    * - R8
      - Stage 2 drives a load of its own size with half of stage 1's
        current, so its margin sits about 5 degrees below stage 1's.
@@ -309,9 +314,13 @@ rule (doc/failures.rst 4.4); section 4 compares the two.
        capture edge until a bit of its group changes, held by the
        project's row capture_hold (0.66 ns or more: the fast library's
        0.16 ns hold and 0.5 ns of margin).
-     - capture_hold_ns 3.36 ns (typical), 5.35 (slow_hot), 4.92
-       (slow_cold) in the ramp and 2.27 ns at fast_cold in the sine, against
-       0.66 ns; the hold margin at fast_cold is 2.27 - 0.16 = 2.11 ns.
+     - capture_hold_ns 3.38 ns (typical), 5.37 (slow_hot), 4.90
+       (slow_cold) and 2.32 ns (fast_cold) in the ramp, against 0.66 ns
+       (CI run of 2026-12-26 from 11:39, extracted stage-1 core). The
+       routed logic's capturing flip-flops (sg13g2_dfrbpq_1) need a hold
+       of -0.02 ns at their own slews in the fast library, and 0.16 ns at
+       most in its table (flow bench, `signoff sim` run of 2026-12-26 from
+       13:39), so the hold margin at fast_cold is 2.16 ns or more.
    * - F6
      - The fast corners gave about 1.5 dB less SNDR than slow_hot and held
        the ramp's only code errors and the largest common-mode error.

@@ -417,3 +417,61 @@ converge, the least gain over the swing moves from 70.143 to 70.124 dB and
 the gain at zero output stays at 72.261 dB (`signoff sim` runs of
 2026-12-26 from 10:42, stage 1's core extracted). The ota bench and its
 fixture copy now run at reltol 1e-3 (benches/ota_body.inc).
+
+5 Model and logic
+=================
+
+5.1 An input step where the next stage samples
+----------------------------------------------
+
+The first version of the model's stage deck (benches/model_stage.sp)
+stepped its input at each clk rising edge, as the lane benches do. That
+edge is where stage 2 samples stage 1's residue, and the 0.79 V step
+couples through stage 1's open input switches into its output just then.
+Stage 2's settled residue read 0.3524 V where a run with the same samples
+and a quiet input read 0.3642 V (`signoff sim` runs of 2026-12-26 from
+13:34 and 13:37, typical, extracted stage-1 core). The deck now steps its
+input a quarter period into p1, away from every sampling edge. The ramp
+and mismatch staircases still step at the clk edge, by one code (12.5 mV)
+except at the mismatch staircase's three jumps, and the step bench reads
+stage 1 in a held phase, where no next stage samples; they were not
+changed.
+
+5.2 Stage-1 residue beyond the finite-gain equation
+---------------------------------------------------
+
+With gain from the loop gain and capacitor ratio alone, the model gave
+37.59 dB at typical, 0.88 dB above the transistors' 36.71 dB. Stage 1's
+held residues at +0.984 and -0.984 Vref fall 4.3 mV short of
+((1 + Cs/Cf) x - (Cs/Cf) D) / (1 + 1/T) at T = 64.7 dB, and the gain
+between +0.7 and +0.984 Vref is 0.981 of the ideal where the loop gain
+gives 0.9994 (model bench, typical, extracted). A memory of the previous
+sample fitted to three holds came out at -0.0076 V/V, but a fourth hold,
++0.7 Vref after +0.984 in place of after -0.984, read 3.2 mV more, which
+is +0.0041 V/V; a linear memory does not describe it. The summing nodes'
+common mode moves by 2 to 8 mV between sampling and the settled amplify
+phase, by an amount that follows the signal, and the charge on each
+side's Cs and Cf changes by 0.9 to 1.8 fC between the two instants (a
+probe copy of the deck). The schematic shows the same shape (4.1 mV short
+at +0.984 Vref, 1.0 mV at +0.7), so the drawn core is not its cause. The
+model now adds a cubic term, taken at each corner from the two full-scale
+holds, which the third hold confirms within 0.25 to 0.42 mV, and gives
+37.31 dB at typical. The mechanism is not established.
+
+5.3 OTA slips that the gain row did not see
+-------------------------------------------
+
+The planted circuit fault was first the output nMOS pair (xm5p, xm5n)
+alone at the minimum length of 0.13 um: the OTA gain at slow_hot fell
+only to 68.5 dB, because xm8's output resistance sets the second stage's.
+The first-stage loads at 1 um gave 64.5 dB (ota bench, slow_hot,
+schematic, `signoff sim` runs of 2026-12-26 from 13:51). Both still meet
+the 60 dB row. The whole output stage at minimum length gives 52.6 dB
+(schematic) and 52.7 dB (extracted), and that is the planted fault.
+
+5.4 Assignment patterns in Icarus
+---------------------------------
+
+The first correction RTL held each stage's alignment registers in an
+unpacked array assigned with '{...} patterns, which Icarus 13 rejects.
+Each register is now a packed vector of its own.

@@ -30,57 +30,51 @@ where F counts the flash comparators above -Vref/2, 0 and +Vref/2.
 
 ## Results
 
-Stage 1's OTA, CMFB, switches and capacitor array (ota1, cmfb1, switches1,
-caps1) are drawn (layout/, doc/*_layout.png) and every lane and stage bench
-runs them extracted from their layouts (capacitance only); every other
-block is simulated from its schematic. Magic extracts each finger of a drawn
-transistor as its own device; herpipe/merge.py merges the fingers that are in
-parallel into one device with m, keeping each net's junction area and
-perimeter and every extracted capacitor, and drops dummies with all four
-terminals on one rail (ota1: 164 extracted transistors as 37 devices,
-switches1: 163 as 111). signoff matches that netlist with the schematic and
-with Magic's capacitance on every run. The figures below come from the
-signoff runs of `.ci/run` on a fresh clone on 2026-12-26 from 10:48 ("CI
-run"); doc/design_review.rst gives the CPU minutes of each bench.
+doc/datasheet.rst is the lane's datasheet: pins, operating conditions, the
+table of results over corners (each figure naming its run and saying
+whether it comes from the model, the schematic or the extracted core), the
+main curves, power by block, the noise estimate, the lane model and the
+changes from the reference design procedure. In short, from the CI run of
+2026-12-26 from 11:39 with stage 1's core extracted:
 
-| row | limit | figure | bench, corner, run |
-|---|---|---|---|
-| SNDR, 7.148 MHz at -0.5 dBFS | 33 dB or more | 36.7 dB (SFDR 45.2 dB, ENOB 5.81 bits) | sine, typical, CI run |
-| power | 6 mW or less | 0.73 mW over the 128 converting periods | sine, typical, CI run |
-| code error, 64 code centres | 1 LSB or less | 0 at every corner | ramp, all four corners, CI run |
-| stage-1 gain error | 1 % or less | 0.71 % (40 seeds) | mismatch, slow_cold, CI run |
-| stage-1 residue peak | 0.4 V or less | 0.395 V (40 seeds) | mismatch, slow_cold, CI run |
-| stage-1 settling to 0.5 % | 30 ns or less | 20.3 ns (slow_hot) | step, all four corners, CI run |
-| OTA DC gain, least over the swing | 60 dB or more | 70.1 dB (75.2 dB at slow_cold) | ota, slow_hot and slow_cold, CI run |
-| start-up common-mode error | 50 mV or less | 12.2 mV (slow_hot) | startup, all four corners, CI run |
-| stage-1 MDAC loop margin | 55 degrees or more | 59.1 degrees (fast_cold) | loops, all four corners, CI run |
-| stage-1 CMFB loop margin | 50 degrees or more | 57.6 degrees (fast_cold) | loops, all four corners, CI run |
-| stages 2 to 4 MDAC loop margin | 55 degrees or more | 56.8 degrees (fast_cold) | loops, all four corners, CI run |
-| stages 2 to 4 CMFB loop margin | 50 degrees or more | 58.8 degrees (fast_cold) | loops, all four corners, CI run |
+| row | limit | figure |
+|---|---|---|
+| SNDR, 7.148 MHz at -0.5 dBFS (typical) | 33 dB or more | 36.7 dB |
+| power (typical) | 6 mW or less | 0.73 mW |
+| ramp code error, every corner | 1 LSB or less | 0 |
+| stage-1 settling to 0.5 %, every corner | 30 ns or less | 20.3 ns (slow_hot) |
+| stage-1 loop margin, every corner | 55 degrees or more | 59.1 degrees (fast_cold) |
 
-The worst corner is given where a row runs at several. The project's own
-rows hold each stage's output common-mode error where the next stage
-samples it to 35 mV (largest 22.6 mV, mismatch seed 20), the raw
-bits' hold after their capture edge to 0.66 ns (least 2.32 ns, ramp at
-fast_cold, CI run), and the OTA gain at slow_cold to 60 dB. The four
-configurations of the drawn blocks (signoff/ota1.toml, cmfb1.toml,
-switches1.toml, caps1.toml) run DRC, LVS and extraction on each layout and
-one row on that block alone, and pass in the CI run; two planted faults,
-ota1's Ck at a tenth and a TopMetal1 spacing slip in the capacitor array
-(tests/faults/), run in signoff/caps1.toml and are caught. The correction
-logic and the lane model are not built yet, and signoff/pending lists them
-with every row still open.
+The lane model (herpipe/model/) gives 37.3 dB at typical for the same
+record, 0.6 dB from the transistors. The correction logic
+(rtl/herpipe_correct.sv) passes its self-checking bench and reset test in
+Icarus and routes through the kit's stock OpenROAD flow with positive
+slack at the slow and fast libraries. Four planted faults (tests/faults/)
+are caught: ota1's Ck at a tenth and a TopMetal1 spacing slip in the
+capacitor array (signoff/caps1.toml), ota1's output stage at minimum
+length (signoff/ota1.toml) and stage 3's bits taken a sample early in the
+logic (signoff/herpipe.toml). signoff/pending lists every row still open.
 
 ![stage-1 OTA layout](doc/ota1_layout.png)
 
 ## Commands
 
-    make sine       # converts the 7.148 MHz sine at typical and prints SNDR and power
-    make layout     # draws ota1, cmfb1, switches1 and caps1 into build/gds/
-    make check      # pytest, the LU.b and wide-spacing check of each drawn GDS,
-                    # then signoff run on every configuration (side by side), then signoff/pending
-    make crossings  # each block's shortest bench at the three crossings (outside CI)
-    make kickback loops-full ota-fixture compensation   # one-time checks (outside CI)
+The run times below were measured on this machine (8 cores), in CPU time
+of one core unless a wall time is given.
+
+| command | what it does | run time |
+|---|---|---|
+| `make sine` | converts the 7.148 MHz sine at typical and prints SNDR and power, nothing until its end | 45 to 52 min |
+| `make layout` | draws ota1, cmfb1, switches1 and caps1 into build/gds/ and extracts ota1 and switches1 | MAKE_LAYOUT |
+| `make check` | pytest, the LU.b and wide-spacing check of each drawn GDS, signoff run on every configuration side by side, then signoff/pending | MAKE_CHECK |
+| `make sim BENCH=step CORNER=slow_hot` | one bench at one corner | 2 min for step |
+| `make logic` | the correction logic's bench and reset test in Icarus | 2 s |
+| `make flow` | the correction logic through the stock OpenROAD flow | 1.2 min (1 min wall) |
+| `make cosim` | the ramp at fast_cold with the correction logic in d_cosim | 15 min |
+| `make power` | power by block at typical | MAKE_POWER |
+| `make plots` | the datasheet's plots from a signoff run | a few seconds |
+| `make crossings` | each block's shortest bench at three crossings | MAKE_CROSSINGS |
+| `make kickback loops-full ota-fixture compensation` | one-time checks whose results doc/design_review.rst records | MAKE_ONETIME |
 
 `signoff` is a tool that the project needs, installed apart from it. It runs
 the benches at the corners of the specification and holds every figure to its
@@ -90,11 +84,13 @@ lists each row of the specification that is not yet met or not yet built, with
 its reason. `make check` fails on SIGNOFF FAIL. One bench at one corner runs
 with `make sim BENCH=step CORNER=slow_hot`.
 
-The PDK must be installed under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45 and
-KLayout (the layout scripts use the kit's PCell library). In the lane
-benches each raw bit drives an sg13g2_inv_1, a gate load like the
-flip-flop input of the correction logic, which is not built yet.
-CI (`.ci/run`) installs what it needs, builds from source and runs `make check`.
+The PDK must be installed under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45,
+KLayout (the layout scripts use the kit's PCell library), Icarus Verilog,
+Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` (default
+/opt/orfs/flow). In the lane benches each raw bit drives an sg13g2_inv_1,
+a gate load like the flip-flop input of the correction logic. CI
+(`.ci/run`) installs what it needs, builds from source and runs `make
+check`.
 
 ## Blocks and ports
 
@@ -126,8 +122,11 @@ valid while its latch clock is high (half a period) rather than a whole period.
 |---|---|
 | spice/ | one subcircuit per block |
 | benches/ | ngspice testbenches, their shared includes, and the staircases and clock that herpipe/stimuli.py writes for them |
-| herpipe/ | Python measurements (codes from raw bits, SNDR, settling, gain error and residue), the CkI expression and its model, the stimuli generator and the merge of extracted fingers |
-| tests/ | pytest tests of the measurements, and planted faults in tests/faults/ |
+| rtl/ | the correction logic in SystemVerilog, its self-checking bench and its reset test |
+| flow/ | the stock OpenROAD flow's configuration, constraints and script for the correction logic |
+| herpipe/ | Python measurements (codes from raw bits, SNDR, settling, gain error and residue, co-simulated codes, flow figures), the CkI expression and its model, the stimuli generator and the merge of extracted fingers |
+| herpipe/model/ | the lane model, its block decks' readings, the logic bench's vector generator and the model command bench |
+| tests/ | pytest tests, inputs in tests/cases/ (the logic vectors, generated by herpipe/model/vectors.py) and planted faults in tests/faults/ |
 | layout/ | KLayout scripts that draw ota1, cmfb1, switches1 and caps1, the project's own check of the LU.b and wide-spacing rules, the snapshot generator, and extract.toml, which `signoff extract` reads before herpipe/merge.py |
 | signoff/ | the signoff configurations, the locked limits, the crossings and the pending list |
-| doc/ | design review and design failures |
+| doc/ | datasheet, design review, design failures, the plots and their generator (doc/plots.py) |
