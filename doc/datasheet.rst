@@ -327,8 +327,8 @@ phase gives 1.09 mV rms of differential output noise from 100 kHz to
 at the input through the stage gain of 2. The sampling capacitors hold
 2kT/C of 0.17 mV rms. Together they estimate 0.57 mV rms input-referred
 noise at typical (0.57 mV at slow_hot and fast_cold, 0.49 mV at slow_cold),
-against the 1.25 mV (0.1 LSB) that the noise target of the design
-procedure allows. The transistor SNDR above holds no device noise.
+against the 0.1 LSB (1.25 mV) rms target that sets gm1,2. The transistor
+SNDR above holds no device noise.
 
 9 Model
 =======
@@ -382,8 +382,8 @@ residue at full scale lacks beyond the finite-gain equation, and the third
 hold (+0.7 Vref) agrees with it within 0.25 mV; its cause is not
 established (doc/failures.rst 5.2).
 
-The planted output-stage fault (the stage-1 OTA's output devices at
-minimum length, tests/faults/ota1_output_length.patch) takes the OTA gain
+The planted output-stage fault (the stage-1 OTA's output stage, xm5 and
+xm8, at minimum length, tests/faults/ota1_output_length.patch) takes the OTA gain
 at slow_hot from 70.1 to 52.7 dB (ota bench, extracted) and fails the
 gain row. In the model it takes the loop gain at typical from 64.7 to
 52.8 dB and moves the SNDR from 37.31 to 37.24 dB and the least ENOB of 500

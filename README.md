@@ -65,7 +65,7 @@ of one core unless a wall time is given.
 | command | what it does | run time |
 |---|---|---|
 | `make sine` | converts the 7.148 MHz sine at typical and prints SNDR and power, nothing until its end | 45 to 52 min |
-| `make layout` | draws ota1, cmfb1, switches1 and caps1 into build/gds/ and extracts ota1 and switches1 | MAKE_LAYOUT |
+| `make layout` | draws ota1, cmfb1, switches1 and caps1 into build/gds/ and extracts ota1 and switches1 | 15 s |
 | `make check` | pytest, the LU.b and wide-spacing check of each drawn GDS, signoff run on every configuration side by side, then signoff/pending | MAKE_CHECK |
 | `make sim BENCH=step CORNER=slow_hot` | one bench at one corner | 2 min for step |
 | `make logic` | the correction logic's bench and reset test in Icarus | 2 s |
@@ -73,8 +73,11 @@ of one core unless a wall time is given.
 | `make cosim` | the ramp at fast_cold with the correction logic in d_cosim | 15 min |
 | `make power` | power by block at typical | MAKE_POWER |
 | `make plots` | the datasheet's plots from a signoff run | a few seconds |
-| `make crossings` | each block's shortest bench at three crossings | MAKE_CROSSINGS |
-| `make kickback loops-full ota-fixture compensation` | one-time checks whose results doc/design_review.rst records | MAKE_ONETIME |
+| `make crossings` | each block's shortest bench at three crossings | 30 min |
+| `make kickback` | comparator kickback at fast_cold and slow_cold | 6 min |
+| `make loops-full` | R2's loop comparison at fast_cold and slow_cold | LOOPS_FULL |
+| `make ota-fixture` | the ota bench with doubled fixtures at slow_cold | 45 s |
+| `make compensation` | the CkI expression at four corners, schematic | 45 s |
 
 `signoff` is a tool that the project needs, installed apart from it. It runs
 the benches at the corners of the specification and holds every figure to its
