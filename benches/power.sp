@@ -67,7 +67,7 @@ rclk  clks  clk   50
 rinp  inps  vinp  50
 rinn  inns  vinn  50
 
-* one zero-volt source a block
+* one zero-volt source a block; its current flows from vdd into the block
 vmclk  vdd vclk  0
 vmbias vdd vbias 0
 vms1   vdd v1    0
@@ -115,13 +115,13 @@ foreach block vmclk vmbias vms1 vms2 vms3 vms4 vmfl vdd vrefp vrefn
   meas tran i_{$block} avg i($block) from=$&t_from to=$&t_to
 end
 meas tran vbias avg v(ibs) from=$&t_from to=$&t_to
-let clockgen_mw = -1e3*vsupply*i_vmclk
-let bias_mw     = -1e3*vsupply*i_vmbias
-let stage1_mw   = -1e3*vsupply*i_vms1
-let stage2_mw   = -1e3*vsupply*i_vms2
-let stage3_mw   = -1e3*vsupply*i_vms3
-let stage4_mw   = -1e3*vsupply*i_vms4
-let flash_mw    = -1e3*vsupply*i_vmfl
+let clockgen_mw = 1e3*vsupply*i_vmclk
+let bias_mw     = 1e3*vsupply*i_vmbias
+let stage1_mw   = 1e3*vsupply*i_vms1
+let stage2_mw   = 1e3*vsupply*i_vms2
+let stage3_mw   = 1e3*vsupply*i_vms3
+let stage4_mw   = 1e3*vsupply*i_vms4
+let flash_mw    = 1e3*vsupply*i_vmfl
 let supply_mw   = -1e3*vsupply*i_vdd
 let references_mw = 1e3*(-0.8*i_vrefp - 0.4*i_vrefn + 20e-6*vbias)
 let power_mw    = supply_mw + references_mw

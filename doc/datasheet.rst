@@ -163,9 +163,8 @@ The signoff corners are typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V,
 =============
 
 The figures below come from the signoff runs of `.ci/run` on a fresh clone
-on 2026-12-26 from 11:39 ("CI run", commit eb0492c) for the transistor
-rows, and from `signoff sim` runs of the same circuits on 2026-12-26
-between 13:39 and 14:04 for the model, the logic and the flow.
+on 2026-12-26 from 14:50 ("CI run", commit fe8f486), whose transistor
+rows repeat those of the CI run from 11:39 figure for figure.
 "Extracted" means stage 1's core from its layout with every other block
 from its schematic; "schematic" means every block from its schematic;
 "model" means the lane model of section 9 with its parameters from block
@@ -311,11 +310,52 @@ loops_stage1 bench at typical on 2026-12-26 from 14:04 (extracted).
 ================
 
 The supply power of each block while converting the 7.148 MHz sine at
-typical is given below, over 16 periods after seven lead-in periods (power
-bench, `signoff sim` run of 2026-12-26 from 14:04, extracted; `make
-power`). The bench gives each block a supply source of its own.
+typical is given below, averaged over 8 periods after seven lead-in
+periods (power bench, `signoff sim` run of 2026-12-26 from 14:28,
+extracted; `make power`). The bench gives each block a supply source of
+its own. The plan's budget is given beside each figure.
 
-POWER_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - block
+     - current
+     - power
+     - budget
+   * - stage 1 (ota1, cmfb1, switches, two comparators)
+     - 171 uA
+     - 0.205 mW
+     - 0.8 mW
+   * - stages 2 to 4, each
+     - 119 uA
+     - 0.143 mW
+     - 1.2 mW in all
+   * - flash (three comparators)
+     - 3.5 uA
+     - 0.004 mW
+     - 0.2 mW with the stages' comparators
+   * - clock generator and switch drivers
+     - 44 uA
+     - 0.053 mW
+     - 0.6 mW
+   * - bias tree and ladder, from vdd
+     - 20 uA
+     - 0.024 mW
+     - 0.3 mW with the references
+   * - references and bias source
+     -
+     - 0.013 mW
+     -
+   * - total
+     -
+     - 0.728 mW
+     - 3.1 mW
+
+The total agrees with the 0.727 mW of the sine bench over its whole
+record. The stages' comparators and switches are counted in their stage.
+The raw bits' flip-flop loads in the bench draw the 0.0003 mW left between
+the blocks and the supply.
 
 8 Noise
 =======
@@ -340,7 +380,8 @@ read instant, plus a cubic term and an offset; the comparators decide at
 +/-Vref/4 plus their offset, and the flash at its thresholds plus its
 offset. The correction is the code equation of section 2. The `model`
 bench runs three block decks at the corner that signoff gives it and reads
-the capacitors from the extracted caps1.
+the capacitors from the extracted caps1. The parameters it reads, and their
+values at typical, are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -486,6 +486,22 @@ signoff/pending keeps the budget open with these figures. The 40 mismatch
 seeds take 42 % of it, and the sine at reltol 1e-4 alone sets the wall
 time.
 
+The CI run of commit fe8f486 (2026-12-26 from 14:50), the first with the
+lane model, the correction logic and its flow, passed in 50.5 minutes of
+wall time and 327.2 CPU minutes, with SIGNOFF PASS on all five
+configurations. Every transistor figure equals that of the run from 11:39.
+Per bench and corner, in CPU minutes from each deck's cpu_s: sine 45.8
+(typical); ramp 17.3, 17.5, 17.3 and 17.6 (typical, slow_hot, slow_cold,
+fast_cold); mismatch 124.0 for the 40 seeds; step 1.5, 1.4, 1.5 and 1.5;
+startup 8.4, 8.0, 8.2 and 8.2; loops 4.4, 4.3, 5.1 and 5.0; ota 0.8
+(slow_hot) and 0.6 (slow_cold); model 1.6, 1.5, 1.6 and 1.5 (its three
+block decks); the logic bench under 0.1 and the flow about 1.3 (the flow
+prints no CPU figure; 74 s in its `signoff sim` run from 13:39). The drawn
+blocks' configurations took 2.8 (cmfb1), 5.0 (caps1, with 2.4 for its two
+faults), 1.8 (ota1, with 1.0 for the output-stage fault besides its
+layout build) and 8.2 (switches1). The ngspice runs add to 322.3 CPU
+minutes.
+
 Attempts at the budget
 ----------------------
 
@@ -511,6 +527,17 @@ Attempts at the budget
 4. A 0.2 ns step limit: a lane period in about 8 s of CPU, but the clock
    generator's edges came 0.14 to 0.28 ns early and one mismatch seed
    stopped; not kept (doc/failures.rst 4.5).
+
+With the specification now built whole, the budget stays out of reach at
+the settings that hold the figures. The locked rows need the sine at
+typical, the ramp, step, start-up and loop benches at four corners and 40
+mismatch seeds at slow_cold: about 140 periods of sine, 300 of ramp and
+180 of start-up at 14 to 20 s of CPU a lane period, and 1080 periods of
+stages 1 and 2 for the seeds at 7 s each, some 300 CPU minutes with the
+loop and step benches, before the drawn blocks' runs, the model and the
+faults. The sine alone, at the reltol of
+1e-4 that its codes need, takes 45 to 52 CPU minutes on one core, longer
+than the 40 minutes of wall time asked of the whole run.
 
 The sine, whose codes moved at reltol 1e-3 (below), now runs at reltol
 1e-4: 44.8 CPU minutes in the CI run, against 31.5 at reltol 1e-3 before

@@ -475,3 +475,14 @@ the 60 dB row. The whole output stage at minimum length gives 52.6 dB
 The first correction RTL held each stage's alignment registers in an
 unpacked array assigned with '{...} patterns, which Icarus 13 rejects.
 Each register is now a packed vector of its own.
+
+5.5 Sign of the block powers
+----------------------------
+
+The power bench printed every block's power as negative in its run of
+2026-12-26 from 14:28, because each zero-volt source's current flows from
+vdd into its block and the deck negated it as it does for the supply
+source itself. A first run of 16 periods had stopped at the bench's
+20-minute limit; the bench now averages 8 periods within 60 minutes. The currents
+of that run are right, and the datasheet's table is taken from them; the
+deck now prints the block powers positive.

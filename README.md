@@ -35,7 +35,7 @@ table of results over corners (each figure naming its run and saying
 whether it comes from the model, the schematic or the extracted core), the
 main curves, power by block, the noise estimate, the lane model and the
 changes from the reference design procedure. In short, from the CI run of
-2026-12-26 from 11:39 with stage 1's core extracted:
+2026-12-26 from 14:50 with stage 1's core extracted:
 
 | row | limit | figure |
 |---|---|---|
@@ -66,16 +66,16 @@ of one core unless a wall time is given.
 |---|---|---|
 | `make sine` | converts the 7.148 MHz sine at typical and prints SNDR and power, nothing until its end | 45 to 52 min |
 | `make layout` | draws ota1, cmfb1, switches1 and caps1 into build/gds/ and extracts ota1 and switches1 | 15 s |
-| `make check` | pytest, the LU.b and wide-spacing check of each drawn GDS, signoff run on every configuration side by side, then signoff/pending | MAKE_CHECK |
+| `make check` | pytest, the LU.b and wide-spacing check of each drawn GDS, signoff run on every configuration side by side, then signoff/pending | 327 min (50 min wall on 8 cores, the whole of `.ci/run`) |
 | `make sim BENCH=step CORNER=slow_hot` | one bench at one corner | 2 min for step |
 | `make logic` | the correction logic's bench and reset test in Icarus | 2 s |
 | `make flow` | the correction logic through the stock OpenROAD flow | 1.2 min (1 min wall) |
 | `make cosim` | the ramp at fast_cold with the correction logic in d_cosim | 15 min |
-| `make power` | power by block at typical | MAKE_POWER |
+| `make power` | power by block at typical | 27 min |
 | `make plots` | the datasheet's plots from a signoff run | a few seconds |
 | `make crossings` | each block's shortest bench at three crossings | 30 min |
 | `make kickback` | comparator kickback at fast_cold and slow_cold | 6 min |
-| `make loops-full` | R2's loop comparison at fast_cold and slow_cold | LOOPS_FULL |
+| `make loops-full` | R2's loop comparison at fast_cold and slow_cold; it exits with an error while R2 stays open (signoff/pending) | 48 min |
 | `make ota-fixture` | the ota bench with doubled fixtures at slow_cold | 45 s |
 | `make compensation` | the CkI expression at four corners, schematic | 45 s |
 
