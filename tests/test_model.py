@@ -12,7 +12,7 @@ import pytest
 
 from herpipe.model import record
 from herpipe.model.blocks import (capacitor_ratio, comparator_sigma, hold_phases,
-                                  kit_parameter, ratio_sigma, spice_number)
+                                  kit_parameter, ratio_sigma)
 from herpipe.model.correction import code
 from herpipe.model.lane import Lane, from_params, ideal_code, with_stage
 from herpipe.model.params import PARAMETERS, read_params, write_params
@@ -208,15 +208,6 @@ def test_parameter_that_is_not_finite_fails(tmp_path):
 # ============================================================================
 # block readings
 # ============================================================================
-
-def test_spice_numbers():
-    assert spice_number("4u") == pytest.approx(4e-6)
-    assert spice_number("1.5f") == pytest.approx(1.5e-15)
-    assert spice_number("3e-15") == pytest.approx(3e-15)
-    assert spice_number("2meg") == pytest.approx(2e6)
-    with pytest.raises(ValueError):
-        spice_number("4 um")
-
 
 def test_capacitor_ratio_counts_units_and_wiring():
     netlist = os.path.join(CASES, "model_caps.spice")

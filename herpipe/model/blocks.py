@@ -4,11 +4,11 @@
 
 import math
 import os
-import re
 
 import numpy as np
 
 from herpipe.lanebits import read_record, read_waves
+from herpipe.merge import joined_lines, value
 from herpipe.settling import falling_edges, rising_edges
 
 # held amplify phases of model_stage.sp, in order
@@ -22,7 +22,6 @@ FINAL_AFTER_S = 105e-9
 READ_BEFORE_S = 0.1e-9
 RESET_BEFORE_S = 0.2e-9
 
-SPICE_UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 # ============================================================================
@@ -94,32 +93,19 @@ def held_values(folder):
 # netlist
 # ============================================================================
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnum]?)", text.strip().lower())
-    if not match:
-        raise ValueError(f"{text!r} is not a SPICE number")
-    scale = 1e6 if match.group(2) == "meg" else SPICE_UNITS[match.group(2)]
-    return float(match.group(1)) * scale
-
-
 def subcircuit(netlist, name):
     """Lines of one subcircuit of a netlist file, continuations joined."""
-    lines, inside = [], False
     with open(netlist) as handle:
-        for raw in handle:
-            line = raw.strip()
-            fields = line.lower().split()
-            if fields[:2] == [".subckt", name]:
-                inside = True
-                continue
-            if inside and fields[:1] == [".ends"]:
-                return lines
-            if inside and line and not line.startswith("*"):
-                if line.startswith("+") and lines:
-                    lines[-1] += " " + line[1:]
-                else:
-                    lines.append(line)
-    raise ValueError(f"{netlist}: no subcircuit {name}")
+        lines = [line.strip() for line in joined_lines(handle.read())]
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
+    if not starts:
+        raise ValueError(f"{netlist}: no subcircuit {name}")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.lower().split()[:1] == [".ends"]:
+            return [line for line in body if line and not line.startswith("*")]
+        body.append(line)
+    raise ValueError(f"{netlist}: subcircuit {name} has no .ends")
 
 
 def capacitor_ratio(netlist, name, unit_farad):
@@ -141,9 +127,9 @@ def capacitor_ratio(netlist, name, unit_farad):
             continue
         if fields[0][0] in "xX" and fields[3].lower() == "cap_cmim":
             size = dict(field.lower().split("=") for field in fields[4:] if "=" in field)
-            units[pairs[nodes]].append(spice_number(size["w"]) * spice_number(size["l"]))
+            units[pairs[nodes]].append(value(size["w"]) * value(size["l"]))
         elif fields[0][0] in "cC":
-            wiring[pairs[nodes]] += spice_number(fields[3])
+            wiring[pairs[nodes]] += value(fields[3])
     if any(not areas for areas in units.values()):
         raise ValueError(f"{name}: an array side has no cap_cmim unit")
     areas = sorted(area for side in units.values() for area in side)
@@ -180,7 +166,7 @@ def comparator_sigma(netlist, vt_coefficient):
         fields = line.split()
         if fields[0][0] in "xX" and fields[2].lower() in ("inp", "inn", "thp", "thn"):
             size = dict(field.lower().split("=") for field in fields[6:] if "=" in field)
-            area = spice_number(size["w"]) * spice_number(size["l"]) * 1e12
+            area = value(size["w"]) * value(size["l"]) * 1e12
             spread += vt_coefficient ** 2 / area
             devices += 1
     if devices != 4:
@@ -194,5 +180,5 @@ def kit_parameter(path, name):
         for line in handle:
             fields = line.replace("=", " = ").split()
             if len(fields) >= 4 and fields[0].lower() == ".param" and fields[1] == name:
-                return spice_number(fields[3])
+                return value(fields[3])
     raise ValueError(f"{path}: no parameter {name}")
