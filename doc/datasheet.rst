@@ -164,7 +164,8 @@ The signoff corners are typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V,
 
 The figures below come from the signoff runs of `.ci/run` on a fresh clone
 on 2026-12-26 from 14:50 ("CI run", commit fe8f486), whose transistor
-rows repeat those of the CI run from 11:39 figure for figure.
+rows repeat those of the CI run from 11:39 figure for figure. The CI run of
+commit 4948f73 from 15:45 repeats every figure of the table.
 "Extracted" means stage 1's core from its layout with every other block
 from its schematic; "schematic" means every block from its schematic;
 "model" means the lane model of section 9 with its parameters from block

@@ -502,6 +502,13 @@ faults), 1.8 (ota1, with 1.0 for the output-stage fault besides its
 layout build) and 8.2 (switches1). The ngspice runs add to 322.3 CPU
 minutes.
 
+The CI run of commit 4948f73 (2026-12-26 from 15:45, the same circuits
+and benches) passed with the same figures in 43.8 minutes of wall time and
+286.6 CPU minutes; its ngspice runs add to 282.8 (mismatch seeds 106.8,
+ramps 58.1, sine 41.0, start-up 32.1, loops 18.3, model 6.3, step 5.4,
+ota 1.3; drawn blocks 13.2 with their faults), 12 % less than in the run
+from 14:50, which is the machine's spread again.
+
 Attempts at the budget
 ----------------------
 
@@ -536,7 +543,7 @@ mismatch seeds at slow_cold: about 140 periods of sine, 300 of ramp and
 stages 1 and 2 for the seeds at 7 s each, some 300 CPU minutes with the
 loop and step benches, before the drawn blocks' runs, the model and the
 faults. The sine alone, at the reltol of
-1e-4 that its codes need, takes 45 to 52 CPU minutes on one core, longer
+1e-4 that its codes need, takes 41 to 52 CPU minutes on one core, longer
 than the 40 minutes of wall time asked of the whole run.
 
 The sine, whose codes moved at reltol 1e-3 (below), now runs at reltol

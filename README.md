@@ -64,9 +64,9 @@ of one core unless a wall time is given.
 
 | command | what it does | run time |
 |---|---|---|
-| `make sine` | converts the 7.148 MHz sine at typical and prints SNDR and power, nothing until its end | 45 to 52 min |
+| `make sine` | converts the 7.148 MHz sine at typical and prints SNDR and power, nothing until its end | 41 to 52 min |
 | `make layout` | draws ota1, cmfb1, switches1 and caps1 into build/gds/ and extracts ota1 and switches1 | 15 s |
-| `make check` | pytest, the LU.b and wide-spacing check of each drawn GDS, signoff run on every configuration side by side, then signoff/pending | 327 min (50 min wall on 8 cores, the whole of `.ci/run`) |
+| `make check` | pytest, the LU.b and wide-spacing check of each drawn GDS, signoff run on every configuration side by side, then signoff/pending | 287 to 327 min (44 to 51 min wall on 8 cores, the whole of `.ci/run`) |
 | `make sim BENCH=step CORNER=slow_hot` | one bench at one corner | 2 min for step |
 | `make logic` | the correction logic's bench and reset test in Icarus | 2 s |
 | `make flow` | the correction logic through the stock OpenROAD flow | 1.2 min (1 min wall) |
@@ -112,6 +112,7 @@ The ports are listed below.
 | comparator | leaf | inp inn thp thn latch q qb vdd vss |
 | clockgen | leaf | clk p1 p1b p1e p1eb p2 p2b p2e p2eb latch1 latch2 vdd vss |
 | bias | leaf | ibias refp refn vcm vcmi tap50 tap55 tap65 tap70 ib1 ib2 ib3 ib4 vdd vss |
+| herpipe_correct | logic (rtl/) | clk rst_n b1hi b1lo b2hi b2lo b3hi b3lo b4hi b4lo fhi fmid flo code[5:0] valid |
 
 The flash takes only the three ladder taps that it compares against. The
 comparator has no hold latch: q and qb are both low while latch is low, and
