@@ -14,6 +14,7 @@ import subprocess
 
 import numpy as np
 
+from herpipe.compensation import read_figures
 from herpipe.model.blocks import (capacitor_ratio, comparator_sigma, held_values,
                                   kit_parameter, ratio_sigma)
 from herpipe.model.lane import Lane, from_params
@@ -34,7 +35,6 @@ KIT_MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 KIT_CAP_MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib"
 CMIM_SPREAD = re.compile(r"cap_carea_mm\s*=\s*'agauss\(1,\s*([0-9.eE+-]+)")
 
-FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
 # ============================================================================
@@ -72,12 +72,8 @@ def compose(name, header, netlist):
 
 
 def figures(text, deck):
-    """Every 'name = number' line that a deck printed."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
+    """Every 'name = number' line that a deck printed; none is a failure."""
+    found = read_figures(text)
     if not found:
         raise ValueError(f"{deck} printed no figure")
     return found

@@ -6,16 +6,16 @@ import numpy as np
 from scipy.stats import beta
 
 from herpipe.spectrum import tone_figures
+from herpipe.stimuli import EDGE_NS, FIRST_SAMPLE, PERIOD_NS
 
 # the sine bench's own record (benches/sine.sp)
-PERIOD_S = 1 / 15e6
+PERIOD_S = 1e-9 * PERIOD_NS
 SIGNAL_BIN = 61
 SAMPLES = 128
-FIRST_SAMPLE = 7
 AMPLITUDE_V = 0.2 * 10 ** (-0.5 / 20)   # each side, so 2x differential
 
 # clk's first falling edge (50 %) in the lane benches (benches/clock.inc)
-FIRST_CLK_FALL_S = 1.5 * PERIOD_S + 0.25e-9
+FIRST_CLK_FALL_S = 1.5 * PERIOD_S + 0.5e-9 * EDGE_NS
 
 ENOB_TARGET = 5.3
 
