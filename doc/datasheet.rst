@@ -197,11 +197,12 @@ slow_cold, fast_cold.
    * - stage-1 gain error, 40 mismatch seeds
      - 1 % max
      - 0.707 % (seed 20)
-     - mismatch, slow_cold, schematic
-   * - stage-1 residue peak, 40 mismatch seeds
+     - mismatch, slow_cold, extracted
+   * - stage-1 residue peak at code-centre inputs (up to +/-0.394 V), 40
+       mismatch seeds
      - 0.4 V max
      - 0.395 V (seed 27)
-     - mismatch, slow_cold, schematic
+     - mismatch, slow_cold, extracted
    * - stage-1 settling to 0.5 %
      - 30 ns max
      - 20.3 ns at slow_hot (16.6, 15.4, 14.2)
@@ -267,6 +268,9 @@ slow_cold, fast_cold.
      - 0
      - flow, routed
 
+At the +/-0.4 V full-scale ends the stage-1 residue exceeds 0.4 V, and the
+output code saturates there.
+
 Each stage's output common mode stays within 35 mV of vcm where the next
 stage samples it (largest 22.6 mV, mismatch seed 20). The ramp at fast_cold
 with the correction logic co-simulated (ngspice d_cosim with Icarus) gave
@@ -279,7 +283,10 @@ run of 2026-12-26 from 13:39, extracted, outside CI).
 
 The plots below are written by doc/plots.py (`make plots`) from the CI run
 named in section 5 and, for the loop gain, from a `signoff sim` run of the
-loops_stage1 bench at typical on 2026-12-26 from 14:04 (extracted).
+loops_stage1 bench at typical on 2026-12-26 from 14:04 (extracted). The
+residue plot was redrawn from a `signoff sim` run of the mismatch bench at
+slow_cold on 2026-12-27 from 04:15 (extracted), whose 40 seeds draw the
+same points as that CI run.
 
 .. figure:: spectrum.png
 
@@ -294,7 +301,7 @@ loops_stage1 bench at typical on 2026-12-26 from 14:04 (extracted).
 .. figure:: residue.png
 
    Stage-1 residue against input in 40 mismatch seeds at slow_cold
-   (mismatch bench, CI run, schematic).
+   (mismatch bench, CI run, extracted).
 
 .. figure:: loop_gain.png
 

@@ -605,3 +605,27 @@ swing is 70.124 dB against 70.143 dB (0.02 dB) and the gain at zero output
 72.261 dB under both (`signoff sim` runs of 2026-12-26 from 10:42, stage
 1's core extracted); the CI run reads 70.124 dB at slow_hot and 75.177 dB
 at slow_cold.
+
+5 Review of the drawn core and the model
+========================================
+
+A review of the drawn stage-1 core and the model raised G1 to G5. The
+table gives those fixed; G1 to G4 are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 14 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - G5
+     - The mismatch rows, run on the extracted stage-1 core, were labelled
+       schematic.
+     - minor
+     - Labels say extracted; the residue row names its code-centre inputs.
+     - read of datasheet sections 5 and 6
+     - Fixed; merge.py's docstring on dw and dl draws stays open.

@@ -174,7 +174,7 @@ def residue(run):
     axis.set_ylim(-0.5, 0.5)
     axis.set_xlabel("input x = vin/Vref")
     axis.set_ylabel("stage-1 residue (V)")
-    axis.set_title("mismatch bench, 40 seeds, slow_cold, schematic")
+    axis.set_title("mismatch bench, 40 seeds, slow_cold")
     axis.grid(True, alpha=0.3)
     axis.legend(loc="upper left", fontsize=8)
     axis.text(0.98, 0.04,
